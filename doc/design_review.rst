@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+specification and the plan and who worked concrete cases through it at the worst corner.
+A second reading of the plan found one more case (row 11). Every fault below was fixed in
+the plan or in the circuit; none was waived, and no limit was eased. The last column names
+the bench or run that shows the fix, and doc/failures.md records what the simulations found
+afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss, -40 C, 1.62 V: with the PMOS input pairs' gates at 0.6 V there is 1.02 V for
+       Vsg and the tail. pfet_01v8 needs about 0.87 V of Vsg for 12.6 uA at W/L 50/0.15
+       and passes under 1 uA at L = 0.25, so a longer pair leaves the tail no room. The
+       CMFB amplifiers had the same problem.
+     - critical
+     - Every pair at the 0.6 V level is drawn at L = 0.15, wide, in weak inversion, in its
+       own n-well tied to its common source. Every CMFB compares the sensed output common
+       mode, divided by two, with vcm, which carries half the input common mode (0.3 V),
+       so those pairs sit near 0.3 V.
+     - Every row at ss_cold; loop_s1, loop_s2 and loop_servo print tail_vsd_mv.
+   * - 2
+     - Acquisition ended (48 cycles) at the edge of the settling budget, and an offset left
+       at the switch to receive decays with the 15 kHz corner, so a run that ends early
+       takes part of it into its final value.
+     - serious
+     - 56-cycle acquisition that ends by 3.69 us; the final value is the receive-mode
+       operating point of the same netlist; the run lasts at least 3 us past ready and
+       t_wake is the last exit from the 20 mV band.
+     - wake and wake0 at every corner; model_wake once the model exists.
+   * - 3
+     - rs_seq clocked at 16 MHz in power-down costs about 11 uA at ff, 85 C, against the
+       2 uA limit.
+     - serious
+     - The sequencer gates the clock of everything but its enable synchroniser in
+       power-down. The power-down bench is to hold rs_seq as the kit's standard cells with
+       the clock running.
+     - pd at 85 C (analog part now; the logic's share is listed as pending).
+   * - 4
+     - Each OTA's feedback closes inside its leaf, so a probe at a leaf's port measures a
+       different loop.
+     - serious
+     - Each OTA's own output (oap/oan) is a port apart from the network node it drives
+       (outp/outn, srvp/srvn); reckon_servo_core exposes both and reckon_servo joins them.
+       The loop benches inject a voltage and a current (Tian) between them.
+     - loop_s1, loop_s2, loop_servo: the eight pm rows.
+   * - 5
+     - Stage 1 driving Rf1 in parallel with a 5 k Rin2 loses most of its output stage's gain,
+       and the gain budget left out the finite loop gain (about 0.7 dB at 30 dB).
+     - serious
+     - Rf2 = 80 k with Rin2 of 80.0 k or 20.1 k, so stage 1 sees at least 10 k a side;
+       a0_db is printed by the loop benches; gain budget recomputed to 0.40 dB worst.
+     - gain at every corner; a0_db in loop_s1 and loop_s2.
+   * - 6
+     - A 500 kHz tone present during acquisition is frozen into the integrator at the
+       switch to receive and moves the measured gain by up to 0.24 dB.
+     - moderate
+     - The func tone starts at ready and is fitted over whole cycles with its DC and slope
+       removed. The datasheet is to state the freeze.
+     - function_tt, function; benches/tonefit.py and its tests.
+   * - 7
+     - A gain change from 3 to 4, synchronised bit by bit, can show 7 or 0 for one clock;
+       a change from 5 to 6 restarts acquisition for no gain change.
+     - moderate
+     - Codes 6 and 7 are clamped to 5 before any comparison, a code is taken only after two
+       equal synchronised samples, and g1/g2 come from the registered code.
+     - rs_seq as written; the logic's own bench is pending.
+   * - 8
+     - With the fixed servo segment at the summing node, the closed switches sit at the
+       sense node, which reaches 0.9 V when the output clips, where they turn off at
+       ss_cold.
+     - moderate
+     - The fixed 15.92 k segment is at the sense end and every switch sits near the summing
+       node at 0.6 V.
+     - wake at ss_cold; offset at ff_hot.
+   * - 9
+     - Switch gates driven at a fixed 1.8 V against always-on Rf switches at vdd break the
+       Ron cancellation at ss_cold (up to 0.35 dB at 30 dB).
+     - moderate
+     - Every control is buffered again on the leaf's vdd, and the benches drive the
+       controls at the corner's vdd.
+     - gain at ss_cold and ff_hot.
+   * - 10
+     - A 3-sigma estimate from 30 samples has a 13 % standard error, so a design on its
+       budget fails about one run in four.
+     - moderate
+     - Integrator input pair of at least 12 um2 a side (sigma 3.5 mV or less) and a loaded
+       gain of at least 66 dB.
+     - offset, 30 fixed-seed samples at every corner.
+   * - 11
+     - At 0 dB, if the output stages' PMOS loads start first and lift both outputs to vdd,
+       the input gates sit near 1.1 V and the PMOS pairs are off. A CMFB that acts only on
+       the first-stage loads can then only stop sinking, and the amplifier latches there.
+       Wake and func ran only at 30 dB, where the gates fall low enough to recover.
+     - serious
+     - Every CMFB drives the output stage's PMOS loads, so outputs above vcm turn those
+       loads off and the outputs fall through the drivers and the resistor network until
+       the pair conducts. The first-stage loads are diodes for the common mode through a
+       resistive sense, so they need no loop of their own.
+     - wake_code0 (wake0 at 0 dB, every corner) and start_outputs_high (latch0: both
+       stages' outputs held at vdd, then released), rows of signoff/reckon_servo.toml.

@@ -1,0 +1,123 @@
+`timescale 1ns / 1ps
+
+// Wake-up sequencer of the reckon-servo channel. A rising en releases power-down and holds
+// the servo in acquisition for acq_cycles clocks (0 counts as 1), then switches it to receive
+// and raises ready. A new gain code, clamped to 5 and taken only after two equal synchronised
+// samples, restarts acquisition; a falling en returns to power-down at the next edge.
+// In power-down only the en synchroniser sees the clock, so the block draws leakage only.
+module rs_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [2:0] gain,
+    input  logic [7:0] acq_cycles,
+    output logic       pd,
+    output logic       acq,
+    output logic [3:0] g1,
+    output logic       g2,
+    output logic       ready
+);
+
+    localparam logic [2:0] MAX_CODE = 3'd5;
+
+    // en synchroniser, always clocked
+    logic en_meta, en_sync;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= en;
+            en_sync <= en_meta;
+        end
+    end
+
+    // clock gate: runs while enabled and for the one edge that enters power-down
+    logic gate_enable, gate_open, gclk;
+    assign gate_enable = en_sync | ~pd;
+    always_latch begin
+        if (!clk) gate_open = gate_enable;
+    end
+    assign gclk = clk & gate_open;
+
+    // gain synchroniser with the clamp applied before any comparison
+    logic [2:0] gain_meta, gain_sync, gain_prev;
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_meta <= 3'd0;
+            gain_sync <= 3'd0;
+            gain_prev <= 3'd0;
+        end else begin
+            gain_meta <= gain;
+            gain_sync <= (gain_meta > MAX_CODE) ? MAX_CODE : gain_meta;
+            gain_prev <= gain_sync;
+        end
+    end
+
+    logic stable;
+    assign stable = (gain_sync == gain_prev);
+
+    // Codes seen in the first edges after a wake are loaded without restarting acquisition,
+    // because the synchroniser still holds the value it had when the clock stopped.
+    logic [1:0] fresh;
+    logic [2:0] code;
+    logic [7:0] count;
+    logic [7:0] target;
+    logic       take;
+    assign target = (acq_cycles == 8'd0) ? 8'd1 : acq_cycles;
+    assign take   = stable && (gain_sync != code);
+
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd    <= 1'b1;
+            acq   <= 1'b1;
+            ready <= 1'b0;
+            fresh <= 2'd0;
+            code  <= 3'd0;
+            count <= 8'd0;
+        end else if (!en_sync) begin
+            pd    <= 1'b1;
+            acq   <= 1'b1;
+            ready <= 1'b0;
+        end else if (pd) begin
+            pd    <= 1'b0;
+            acq   <= 1'b1;
+            ready <= 1'b0;
+            fresh <= 2'd3;
+            count <= 8'd1;
+        end else begin
+            if (fresh != 2'd0) fresh <= fresh - 2'd1;
+            if (take) code <= gain_sync;
+            if (take && fresh == 2'd0) begin
+                acq   <= 1'b1;
+                ready <= 1'b0;
+                count <= 8'd1;
+            end else if (acq) begin
+                if (count >= target) begin
+                    acq   <= 1'b0;
+                    ready <= 1'b1;
+                end else begin
+                    count <= count + 8'd1;
+                end
+            end
+        end
+    end
+
+    // switch controls: stage 1 one-hot (0, 6, 12, 18 dB), stage 2 at 12 dB from code 4
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            g1 <= 4'b0001;
+            g2 <= 1'b0;
+        end else begin
+            case (code)
+                3'd0:    begin g1 <= 4'b0001; g2 <= 1'b0; end
+                3'd1:    begin g1 <= 4'b0010; g2 <= 1'b0; end
+                3'd2:    begin g1 <= 4'b0100; g2 <= 1'b0; end
+                3'd3:    begin g1 <= 4'b1000; g2 <= 1'b0; end
+                3'd4:    begin g1 <= 4'b0100; g2 <= 1'b1; end
+                default: begin g1 <= 4'b1000; g2 <= 1'b1; end
+            endcase
+        end
+    end
+
+endmodule

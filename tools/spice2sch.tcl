@@ -1,0 +1,241 @@
+#!/usr/bin/env tclsh
+# Draws an xschem schematic and symbol from a leaf cell's device list.
+#
+#   tclsh tools/spice2sch.tcl cells/rs_stage1.spice xschem
+#
+# The device list is a SPICE subcircuit that holds only the kit's nfet_01v8, pfet_01v8,
+# res_high_po and cap_mim_m3_1 (as X lines) and ideal capacitors named Cwire_* (wire-load
+# estimates). Every device pin gets a net label, so the drawing is a grid of devices joined
+# by name. A "* text" line starts a group and is drawn as its heading; the text after "$" on
+# a device line is drawn beside that device. Both outputs say that they are generated.
+
+proc fail {msg} {
+    puts stderr "spice2sch: $msg"
+    exit 1
+}
+
+proc read_cell {path} {
+    if {[catch {open $path r} channel]} { fail "cannot read $path" }
+    set lines {}
+    foreach raw [split [read $channel] "\n"] {
+        set raw [string trimright $raw]
+        if {[string match "+*" $raw] && [llength $lines] > 0} {
+            set last [lindex $lines end]
+            lset lines end "$last [string range $raw 1 end]"
+        } else {
+            lappend lines $raw
+        }
+    }
+    close $channel
+    return $lines
+}
+
+# symbol, pin names in the kit symbol's order, and fixed attributes for each device kind
+proc device_kind {model} {
+    switch -- $model {
+        sky130_fd_pr__nfet_01v8 { return {sky130_fd_pr/nfet_01v8.sym {D G S B} mos nfet_01v8} }
+        sky130_fd_pr__pfet_01v8 { return {sky130_fd_pr/pfet_01v8.sym {D G S B} mos pfet_01v8} }
+        sky130_fd_pr__res_high_po { return {sky130_fd_pr/res_high_po.sym {M P B} res res_high_po} }
+        sky130_fd_pr__cap_mim_m3_1 { return {sky130_fd_pr/cap_mim_m3_1.sym {c0 c1} mim cap_mim_m3_1} }
+    }
+    return {}
+}
+
+# pin offsets of a symbol, read from its B 5 lines
+proc symbol_pins {symbol} {
+    global symbol_dirs
+    foreach dir $symbol_dirs {
+        set path [file join $dir $symbol]
+        if {[file exists $path]} {
+            set channel [open $path r]
+            set text [read $channel]
+            close $channel
+            set pins {}
+            foreach line [split $text "\n"] {
+                if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)} $line -> x1 y1 x2 y2 name]} {
+                    dict set pins $name [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+                }
+            }
+            return $pins
+        }
+    }
+    fail "symbol $symbol not found in $symbol_dirs"
+}
+
+proc params_of {words} {
+    set params {}
+    foreach word $words {
+        if {![regexp {^([A-Za-z_]+)=(.+)$} $word -> key value]} { fail "not a parameter: $word" }
+        dict set params [string tolower $key] $value
+    }
+    return $params
+}
+
+proc param {params key default} {
+    if {[dict exists $params $key]} { return [dict get $params $key] }
+    if {$default eq ""} { fail "missing parameter $key" }
+    return $default
+}
+
+proc quote_text {text} {
+    return [string map [list "\\" "\\\\" "\{" "\\\{" "\}" "\\\}"] $text]
+}
+
+if {[llength $argv] != 2} { fail "usage: spice2sch.tcl CELL.spice OUTDIR" }
+lassign $argv source outdir
+set symbol_dirs [list [file join $env(PDK_ROOT) sky130A libs.tech xschem] /usr/local/share/xschem/xschem_library/devices]
+
+set cell ""
+set ports {}
+set devices {}
+set group ""
+foreach line [read_cell $source] {
+    if {$line eq "" || [string match "\\*\\**" $line]} { continue }
+    if {[string match "\\**" $line]} {
+        set group [string trim [string range $line 1 end]]
+        continue
+    }
+    set reason ""
+    set hash [string first "\$" $line]
+    if {$hash >= 0} {
+        set reason [string trim [string range $line [expr {$hash + 1}] end]]
+        set line [string range $line 0 [expr {$hash - 1}]]
+    }
+    set words [regexp -all -inline {\S+} $line]
+    set head [string tolower [lindex $words 0]]
+    if {$head eq ".subckt"} {
+        set cell [lindex $words 1]
+        set ports [lrange $words 2 end]
+    } elseif {$head eq ".ends"} {
+        break
+    } elseif {[string match "x*" $head]} {
+        set index [lsearch -regexp $words {^sky130_fd_pr__}]
+        if {$index < 0} { fail "$cell: no kit device in: $line" }
+        set model [lindex $words $index]
+        set kind [device_kind $model]
+        if {$kind eq ""} { fail "$cell: device $model is not one of the four allowed" }
+        lappend devices [list [lindex $words 0] $kind [lrange $words 1 [expr {$index - 1}]] \
+            [params_of [lrange $words [expr {$index + 1}] end]] $reason $group]
+        set group ""
+    } elseif {[string match "cwire*" $head]} {
+        if {[llength $words] != 4} { fail "$cell: a wire load takes two nets and a value: $line" }
+        lappend devices [list [lindex $words 0] {capa.sym {p m} wire capa} [lrange $words 1 2] \
+            [list value [lindex $words 3]] $reason $group]
+        set group ""
+    } else {
+        fail "$cell: only kit devices and Cwire_* capacitors belong in a leaf: $line"
+    }
+}
+if {$cell eq ""} { fail "no .subckt in $source" }
+
+set generated "Generated by tools/spice2sch.tcl from cells/$cell.spice; edit that file and run make."
+
+# schematic
+set sch {}
+lappend sch "v {xschem version=3.4.5 file_version=1.2}"
+lappend sch "G {}" "K {}" "V {}" "S {}" "E {}"
+lappend sch "T {[quote_text $generated]} 0 -200 0 0 0.4 0.4 {}"
+
+set y 0
+foreach port $ports {
+    lappend sch "C {iopin.sym} -400 $y 0 0 {name=p_$port lab=$port}"
+    incr y 40
+}
+
+set column 0
+set row 0
+set label 0
+set pitch_x 700
+set pitch_y 320
+set count 0
+foreach device $devices {
+    lassign $device name kind nets params reason group
+    lassign $kind symbol pin_names family model
+    if {$group ne "" && $column != 0} {
+        set column 0
+        incr row
+    }
+    set x [expr {$column * $pitch_x}]
+    set y [expr {$row * $pitch_y}]
+    if {$group ne ""} {
+        lappend sch "T {[quote_text $group]} $x [expr {$y - 110}] 0 0 0.35 0.35 {layer=8}"
+    }
+    if {[llength $nets] != [llength $pin_names]} {
+        fail "$cell: $name has [llength $nets] nets for pins $pin_names"
+    }
+    # the kit's symbols add the X prefix again
+    if {$family ne "wire"} { set name [string range $name 1 end] }
+    switch -- $family {
+        mos {
+            set attributes [list name=$name L=[param $params l ""] W=[param $params w ""] \
+                nf=[param $params nf 1] mult=[param $params mult 1] \
+                {ad="'int((nf+1)/2) * W/nf * 0.29'"} {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"} \
+                {as="'int((nf+2)/2) * W/nf * 0.29'"} {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"} \
+                {nrd="'0.29 / W'"} {nrs="'0.29 / W'"} sa=0 sb=0 sd=0 model=$model spiceprefix=X]
+        }
+        res {
+            set attributes [list name=$name W=[param $params w ""] L=[param $params l ""] \
+                mult=[param $params mult 1] model=$model spiceprefix=X]
+        }
+        mim {
+            set attributes [list name=$name W=[param $params w ""] L=[param $params l ""] \
+                MF=[param $params mf 1] model=$model spiceprefix=X]
+        }
+        wire {
+            set attributes [list name=$name value=[dict get $params value] m=1]
+        }
+    }
+    lappend sch "C {$symbol} $x $y 0 0 {[join $attributes "\n"]}"
+    set pins [symbol_pins $symbol]
+    foreach pin $pin_names net $nets {
+        lassign [dict get $pins $pin] dx dy
+        set flip [expr {$dx < 0 ? 1 : 0}]
+        lappend sch "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l[incr label] sig_type=std_logic lab=$net}"
+    }
+    if {$reason ne ""} {
+        lappend sch "T {[quote_text $reason]} [expr {$x + 70}] [expr {$y + 45}] 0 0 0.25 0.25 {layer=4}"
+    }
+    incr count
+    incr column
+    if {$column == 6} {
+        set column 0
+        incr row
+    }
+}
+
+# symbol: ports split between the two sides, in the subcircuit's order
+set half [expr {([llength $ports] + 1) / 2}]
+set height [expr {$half * 20 + 20}]
+set sym {}
+lappend sym "v {xschem version=3.4.5 file_version=1.2}"
+lappend sym "G {}"
+lappend sym "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
+lappend sym "V {}" "S {}" "E {}"
+lappend sym "L 4 -100 -20 100 -20 {}" "L 4 100 -20 100 $height {}" \
+    "L 4 100 $height -100 $height {}" "L 4 -100 $height -100 -20 {}"
+set index 0
+foreach port $ports {
+    if {$index < $half} {
+        set py [expr {$index * 20}]
+        lappend sym "B 5 -122.5 [expr {$py - 2.5}] -117.5 [expr {$py + 2.5}] {name=$port dir=inout}"
+        lappend sym "L 7 -120 $py -100 $py {}"
+        lappend sym "T {$port} -95 [expr {$py - 6}] 0 0 0.2 0.2 {}"
+    } else {
+        set py [expr {($index - $half) * 20}]
+        lappend sym "B 5 117.5 [expr {$py - 2.5}] 122.5 [expr {$py + 2.5}] {name=$port dir=inout}"
+        lappend sym "L 7 100 $py 120 $py {}"
+        lappend sym "T {$port} 95 [expr {$py - 6}] 0 1 0.2 0.2 {}"
+    }
+    incr index
+}
+lappend sym "T {@symname} -100 -45 0 0 0.3 0.3 {}"
+lappend sym "T {@name} -100 [expr {$height + 5}] 0 0 0.25 0.25 {}"
+lappend sym "T {[quote_text $generated]} -100 [expr {$height + 30}] 0 0 0.15 0.15 {}"
+
+file mkdir $outdir
+foreach {ext lines} [list sch $sch sym $sym] {
+    set channel [open [file join $outdir $cell.$ext] w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+puts "spice2sch: $cell: $count devices, [llength $ports] ports"

@@ -1,0 +1,82 @@
+# Design failures
+
+Each failure met while building the channel, with its cause and its fix.
+
+## rs_seq counted acquisition twice as fast under d_cosim
+
+The wake bench read ready after 28 clocks where 56 were programmed. The clock reached Icarus
+through an adc_bridge with in_low = 0.3 vdd and in_high = 0.7 vdd, which hands the logic an
+unknown level while the edge crosses the band. Verilog counts both 0 to x and x to 1 as a
+rising edge, so every flip-flop clocked twice per cycle. The bridges now switch at vdd/2
+(in_low = in_high), so the logic never sees an unknown level.
+
+## An operating point before the transient stopped the co-simulation
+
+The wake bench first ran `op` in receive mode for the final value and then the transient.
+Icarus refuses to run a second analysis in the same process ("This VVP simulation has
+already run and can not be reused"), so the transient gave nothing. The bench now runs one
+transient that starts with static receive-mode controls, so its initial operating point is
+the final value, and hands the controls to rs_seq, still in power-down, 10 ns later.
+
+## Loaded DC gain near 40 dB in every OTA
+
+The first cuts of all three OTAs gave 38 to 47 dB of loaded DC gain, against the 62 to 66 dB
+that the gain budget needs, and stage 1 alone then took -0.13 to -0.95 dB off the gain at
+200 kHz. A one-device run of pfet_01v8 at L = 0.15 shows the drain current rising about 2 %
+per 10 mV of Vsd (drain-induced barrier lowering), so the input pair's gm/gds is only 5 to 11
+whatever its bias, and L cannot grow because of the headroom at ss_cold. Each pair device now
+has a PMOS cascode at L = 0.18 whose gate sits on vcm (0.3 V), which holds the pair's Vsd at
+0.17 to 0.3 V at every corner. A cascode at L = 0.25 pushed the pair into triode at ff_hot.
+
+## Common-mode loop peaking through the load's resistive sense
+
+The first-stage NMOS loads take their gate from the midpoint of two 250 k to 400 k resistors.
+Above a few megahertz the gate capacitance cuts that path, the load stops acting as a diode
+for the common mode, and the Miller capacitors couple the output common mode back into x1/x2:
+a notch near 8 to 10 MHz and 46 to 50 degrees of common-mode margin. A small MIM across each
+half of the midpoint resistor keeps the load a diode at high frequency (margin 89 to 115
+degrees).
+
+## Differential margin lost at the summing node
+
+Stage 2's differential margin at its 0 dB code was 50 degrees, from the pole of the 40 k
+feedback network with about 150 fF at the summing node. A 6 x 6 um lead MIM across each Rf
+restores it. A 7 x 7 um one cut the 12 dB bandwidth to 6.8 MHz.
+
+## Switch resistance that did not scale with width
+
+Stage 1's input switches were scaled with their branch, but ngspice picks the nfet_01v8 model
+bin from the total width, so the 4 um switch and the wider ones used different models and
+Ron x W differed by up to 29 % (0.11 dB of ratio error at ss_cold). Every gain switch is now
+built from equal 1.8 um fingers in one bin, and the ratio error is at most 0.013 dB. The kit
+also rejects an nfet_01v8 of 4/1 with nf = 2 (a negative Dsub in that bin), so the CMFB
+mirrors are at L = 0.5.
+
+## Output common mode tens of millivolts low
+
+The output common mode sat 55 to 63 mV below vcm. The CMFB diode and the PMOS loads it drives
+had different finger widths, so they sat in different model bins and the mirror ratio was
+8.2 instead of 10, and the loop gain of the common mode is only 10 to 14 dB because the
+feedback network loads the output. Equal fingers, a 1:1 CMFB mirror and a larger CMFB tail
+bring it within about 20 mV.
+
+## Power-down leakage of minimum-length logic
+
+At ff_hot, 85 C, each minimum-length inverter leaks 37 to 57 nA, and a series PMOS switch in
+rs_bias's copy branch leaked 141 nA: the leaves drew 0.1 to 0.2 uA each in power-down. Every
+buffer and pull device is now at L = 0.35 to 0.5, and rs_bias switches its copy branch at the
+gate instead of in series; each leaf now draws under 0.2 nA.
+
+## rs_bias outputs 13 % low at ss_cold
+
+A series PMOS switch in the copy branch had only about 0.8 V of gate drive at 1.62 V and sat
+barely on. It was replaced by a pass device on the mirror's gate with a pull-up, so no switch
+carries mirror current.
+
+## Servo switch charge at the change to receive
+
+The first servo string had -1.77 fC per side land on the summing node when acquisition ended.
+A tap switch that turns on draws nearly all its channel charge from the summing node, because
+the string node behind it has a high impedance. The receive tap is now minimum size (its Ron
+is 1 % of 530 k) with a full-size dummy, and the acquisition taps have dummies of about 0.72 W:
+at most 0.68 fC.
