@@ -3,12 +3,12 @@
 
 * pd buffer
 XMP1 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 $ L 0.5: off leakage at ff_hot
-XMN1 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1
-XMP2 pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
-XMN2 pdi pdb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1
+XMN1 pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 $ half of XMP1's W, L 0.5 for ff_hot leakage
+XMP2 pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 $ same as XMP1
+XMN2 pdi pdb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 $ same as XMN1
 
 * reference diode
-XMPR iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4
+XMPR iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 $ 10 uA reference diode, XMPC its 1:1 copy
 XMPC nd pg vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 $ 10 uA copy
 XMNS pg pdb iref vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 $ gate switch, so no drop in the copy
 XMPU pg pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 $ copy off in pd
