@@ -73,7 +73,11 @@ while case <= cases
   let loop_phase = cph(loop_gain) * 180 / pi
   meas ac f_unity when loop_db=0 fall=last
   meas ac phase_unity find loop_phase at=f_unity
-  let margin = 180 + phase_unity
+
+  * A loop that starts near +180 degrees is positive feedback at low frequency: its margin
+  * is taken from the other side, so that it reads negative.
+  let phase_low = loop_phase[0]
+  let margin = 180 + phase_unity - 360 * (phase_low gt 135)
   echo "$name = $&margin"
 
   alter @it_{$probe}_p[acmag] = 0

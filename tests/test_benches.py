@@ -1,0 +1,86 @@
+"""Known-answer tests of the measurements in the bench includes (settle.spice, loop.spice)."""
+
+import cmath
+import math
+import pathlib
+import subprocess
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def run_case(tmp_path, name, edit=None):
+    text = (CASES / name).read_text().replace("ROOT/", f"{ROOT}/")
+    if edit:
+        text = edit(text)
+    deck = tmp_path / name
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        parts = line.split(" = ")
+        if len(parts) == 2:
+            try:
+                figures.setdefault(parts[0].strip(), []).append(float(parts[1]))
+            except ValueError:
+                figures.setdefault(parts[0].strip(), []).append(None)
+    return figures, result.stdout + result.stderr
+
+
+def test_settle_takes_the_last_exit(tmp_path):
+    figures, log = run_case(tmp_path, "settle_case.sp")
+    assert figures["t_wake_us"] == [pytest.approx(2.2333, abs=0.003)], log
+    assert figures["t_ready_us"] == [pytest.approx(3.5005, abs=0.002)], log
+    assert figures["final_mv"] == [pytest.approx(10.0, abs=0.01)], log
+
+
+def test_settle_sees_an_excursion_of_either_sign(tmp_path):
+    # the late excursion moved to outn: the difference now dips instead of rising
+    def flip(text):
+        text = text.replace("3u 0.61 3.2u 0.64 3.3u 0.61", "3u 0.61 3.2u 0.61 3.3u 0.61")
+        return text.replace("Vn outn 0 0.6", "Vn outn 0 pwl(0 0.6 3u 0.6 3.2u 0.63 3.3u 0.6 6u 0.6)")
+    figures, log = run_case(tmp_path, "settle_case.sp", flip)
+    assert figures["t_wake_us"] == [pytest.approx(2.2333, abs=0.003)], log
+
+
+def test_settle_is_zero_inside_the_band(tmp_path):
+    def calm(text):
+        return text.replace("1.1u 1.2 2u 0.65 2.5u 0.61 3u 0.61 3.2u 0.64 3.3u 0.61", "1.1u 0.62 2u 0.61")
+    figures, log = run_case(tmp_path, "settle_case.sp", calm)
+    assert figures["t_wake_us"] == [pytest.approx(0.0, abs=1e-9)], log
+
+
+def expected_margin(gain, poles, loading):
+    """Phase margin of gain * loading / prod(1 + j f / p), found on a fine grid."""
+    freq = numpy.logspace(1, 9, 400001)
+    loop = gain * loading * numpy.prod([1 / (1 + 1j * freq / p) for p in poles], axis=0)
+    unity = numpy.argmin(abs(abs(loop) - 1))
+    return 180 + math.degrees(cmath.phase(loop[unity]))
+
+
+def test_loop_margins_and_gain(tmp_path):
+    figures, log = run_case(tmp_path, "loop_case.sp")
+    # 10 k + 10 k to the source load the 1 k output: 20/21 of the amplifier reaches the divider
+    loading = 20 / 21 * 0.5
+    pm_dm = expected_margin(1000, [1e3, 1e6], loading)
+    pm_cm = expected_margin(10, [1e5], loading)
+    assert 55 < pm_dm < 75 and 95 < pm_cm < 110
+    assert figures["pm_dm_deg"] == [pytest.approx(pm_dm, abs=0.5)], log
+    assert figures["pm_cm_deg"] == [pytest.approx(pm_cm, abs=0.5)], log
+    # a0 is the loaded gain: 1 k out into 10 k to the virtual ground at the gate
+    a0 = 20 * math.log10(1000 / math.sqrt(2) * 10 / 11)
+    assert figures["a0_db"] == [pytest.approx(a0, abs=0.1)], log
+    assert figures["tail_vsd_mv"] == [pytest.approx(300.0, abs=0.01)], log
+
+
+def test_loop_with_positive_feedback_reads_no_margin(tmp_path):
+    # the differential amplifier's sign swapped: the loop is positive feedback at DC
+    def swap(text):
+        return text.replace("Ep ep 0 value={-V(d2) / 2", "Ep ep 0 value={V(d2) / 2").replace(
+            "En en 0 value={V(d2) / 2", "En en 0 value={-V(d2) / 2")
+    figures, log = run_case(tmp_path, "loop_case.sp", swap)
+    margin = figures.get("pm_dm_deg", [None])[0]
+    assert margin is None or margin < 0, log

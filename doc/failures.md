@@ -80,3 +80,18 @@ A tap switch that turns on draws nearly all its channel charge from the summing 
 the string node behind it has a high impedance. The receive tap is now minimum size (its Ron
 is 1 % of 530 k) with a full-size dummy, and the acquisition taps have dummies of about 0.72 W:
 at most 0.68 fC.
+
+## A loop bench that read positive feedback as a wide margin
+
+The known-answer test of the loop include, with the amplifier's sign swapped, printed 246
+degrees of margin: the margin was 180 degrees plus the phase at unity gain, and a loop that
+is positive feedback at low frequency starts at +180 degrees. The include now takes the margin
+from the other side when the low-frequency phase is above 135 degrees, so such a loop reads
+-114 degrees and fails its row.
+
+## An amplifier's DC gain read from the injection run
+
+The loop benches first took a0_db as the amplifier's output over its input in the voltage
+injection run. There the injected source, not the amplifier, drives the load, so the ratio is
+the unloaded gain (12 dB above the loaded one here). a0_db now comes from a separate run at
+1 kHz driven from the channel's input source, with the amplifier driving its own network.
