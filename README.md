@@ -8,7 +8,7 @@ within 4 us.
 A zero-IF mixer leaves tens of millivolts of DC at baseband, and 30 dB of gain turns that into
 clipping. The channel removes it with a DC servo: an active-RC integrator senses the second
 stage's output and injects current through fixed resistors Rinj into the first stage's
-virtual grounds. The servo loop gain is A2 Rf1 / (Rinj R C), whatever the first stage's code,
+virtual grounds. The servo loop gain is A2 Rf1 / (s Rinj R C), whatever the first stage's code,
 so the integrator's input resistor R switches with the second stage's code and the high-pass
 corner stays put. R also switches between a 500 kHz acquisition corner, used for the first
 3.5 us after each wake, and a 15 kHz receive corner. Only R switches, so the integrator keeps
@@ -19,21 +19,16 @@ leakage reduction" (section 2.2).
 ## Block diagram
 
 ```
-               rs_servo: OTA3, R string (acq/rx x g2), C = 10 pF a side
-          +-----------------------------------------------------------+
-          |  senp/senn --R--+--||--+                                  |
-          |                 +-OTA3-+--- srvp/srvn ----+               |
-          +-----------------------------------------------------------+
-                 ^                                      | Rinj 40 k
-                 |                                      v
- inp/inn ---Rin1[g1]---+--OTA1--+--- o1 ---Rin2[g2]---+--OTA2--+--- outp/outn
- (0.6 V CM,            |  Rf1   |                     |  Rf2   |    (1 pF each)
-  100 ohm a side)      +--20k---+                     +--80k---+
-        |
-        +-- 2 x 100 k sense, 50 k to vss --> vcm (0.3 V, every CMFB's reference)
+                     +---- Rf1 20 k ----+                  +---- Rf2 80 k ----+
+                     |                  |                  |                  |
+ inp/inn --Rin1[g1]--+------ OTA1 ------+-- o1 --Rin2[g2]--+------ OTA2 ------+--+-- outp/outn
+ (0.6 V CM,          |                                                            |  (1 pF each)
+  100 ohm a side)    +-- Rinj 40 k --<-- srvp/srvn --<-- rs_servo --<-- senp/senn --+
+                                        OTA3, C 10 pF a side, R switched by acq and g2
 
- iref --> rs_bias --> ib1 ib2 ib3            clk en gain[2:0] acq_cycles[7:0]
-                                               --> rs_seq --> pd acq g1[3:0] g2 ready
+ inp/inn -- 2 x 100 k sense, 50 k to vss --> vcm (0.3 V, the reference of every CMFB)
+ iref --> rs_bias --> ib1 ib2 ib3
+ clk en gain[2:0] acq_cycles[7:0] --> rs_seq --> pd acq g1[3:0] g2 ready
 ```
 
 | block | file | what it is |
@@ -102,8 +97,10 @@ the gain and headroom budgets use:
 
 Not yet shown: the sequencer's own bench, reset test and flow, the real-number model and its
 agreement with the transistors, the drawn rs_stage1, and rs_seq's share of the power-down
-current. The noise stretch row is missed (29 to 44 nV/rtHz against 25): about 80 % of it comes
-from stage 1's first-stage NMOS loads.
+current. The noise stretch row is missed (29 to 44 nV/rtHz against 25). A .noise run of the same
+schematic at tt with ngspice's per-device contributions, outside CI, puts about 80 % of the
+output noise power at 1 MHz in stage 1's first-stage NMOS loads (M3/M4, thermal and 1/f), so
+they are the lever for a later pass.
 
 Each run is one thread. In the run above, on 8 cores with the other runs beside it, each wake
 transient took 25 to 27 s, each func transient 42 to 44 s and each AC bench 3 to 9 s (from the
