@@ -1,14 +1,6 @@
 latch0: powered up at 0 dB in acquisition with both stages' outputs starting at vdd
 .param gain_code=0 pd_level=0 acq_level=1
-.include $ROOT/spice/reckon_servo.spice
-.include $ROOT/benches/include/source.spice
-.include $ROOT/benches/include/code.spice
-.include $ROOT/benches/include/static.spice
-
-Vdd vdd 0 {vdd}
-Iref iref 0 10u
-Vsig sig 0 30m
-xsrc inp inn sig rs_source
+.include $ROOT/benches/include/open_channel.spice
 xcore vdd 0 iref inp inn pd acq g1_0 g1_1 g1_2 g1_3 g2
 + o1p o1n o1p o1n outp outn outp outn srvp srvn srvp srvn srvp srvn reckon_servo_core
 Cload_p outp 0 1p

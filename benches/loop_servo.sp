@@ -1,15 +1,6 @@
 loop_servo: servo loop broken at srvp/srvn, and the integrator amplifier's own loops
 .param gain_code=0 pd_level=0 acq_level=0
-.csparam vdd_level={vdd}
-.include $ROOT/benches/include/code.spice
-.include $ROOT/spice/reckon_servo.spice
-.include $ROOT/benches/include/source.spice
-.include $ROOT/benches/include/static.spice
-
-Vdd vdd 0 {vdd}
-Iref iref 0 10u
-Vsig sig 0 DC 30m AC 0
-xsrc inp inn sig rs_source
+.include $ROOT/benches/include/open_channel.spice
 xcore vdd 0 iref inp inn pd acq g1_0 g1_1 g1_2 g1_3 g2
 + o1p o1n o1p o1n outp outn outp outn a_int_p a_int_n b_int_p b_int_n b_srv_p b_srv_n reckon_servo_core
 Cload_p outp 0 1p

@@ -31,7 +31,7 @@ XMND1 xm pdx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 $ pd: M3-M6 off
 XMND2 cmn pdx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 $ pd: CMFB mirror off
 
 * Input pair
-XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=28.8 L=0.5 nf=6 $ 36 uA, Vsd 0.165 V at ss_cold
+XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=28.8 L=0.5 nf=6 $ 36 uA, Vsd about 0.16 V at ss_cold
 XM1 y1 sp tail tail sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 $ weak inversion, well at source, low Vsg
 XM2 y2 sn tail tail sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 $ matched to XM1
 XM1C x1 vcm y1 y1 sky130_fd_pr__pfet_01v8 W=200 L=0.18 nf=20 $ cascode at vcm holds pair Vsd 0.18-0.27 V
@@ -168,6 +168,6 @@ Cwire_sn sn vss 20f $ same as Cwire_sp
 XRV1 inp vcm vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ from inp, same as XRV3
 XRV2 inn vcm vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ from inn, same as XRV3
 XRV3 vcm vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ 50 k down: vcm = input CM / 2
-XRV4 vcm vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ second half of the 50 k down
+XRV4 vcm vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ with XRV3 in parallel, the 50 k down
 XCV vcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ filter
 .ends

@@ -6,7 +6,9 @@ specification and the plan and who worked concrete cases through it at the worst
 A second reading of the plan found one more case (row 11). Every fault below was fixed in
 the plan or in the circuit; none was waived, and no limit was eased. The last column names
 the bench or run that shows the fix, and doc/failures.md records what the simulations found
-afterwards.
+afterwards. The device figures in row 1 come from one-device DC runs of the kit's pfet_01v8
+at ss, -40 C made for the review; the other figures in the failing cases are the reviewers'
+hand calculations, not simulations kept in the project.
 
 .. list-table::
    :header-rows: 1

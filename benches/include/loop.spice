@@ -22,16 +22,7 @@ while case <= cases
   let code = $loop_code[$&case]
   let acq_on = $loop_acq[$&case]
 
-  let level = vdd_level * (code eq 0)
-  alter vg1_0 dc = $&level
-  let level = vdd_level * (code eq 1)
-  alter vg1_1 dc = $&level
-  let level = vdd_level * ((code eq 2) + (code eq 4))
-  alter vg1_2 dc = $&level
-  let level = vdd_level * ((code eq 3) + (code ge 5))
-  alter vg1_3 dc = $&level
-  let level = vdd_level * (code ge 4)
-  alter vg2 dc = $&level
+  alter vcode dc = $&code
   let level = vdd_level * acq_on
   alter vacq dc = $&level
 

@@ -5,11 +5,7 @@ loop case: a differential amplifier with known two-pole DM and one-pole CM loops
 * the controls and input source that the loop include alters
 Vpd pd 0 0
 Vacq acq 0 0
-Vg1_0 g1_0 0 0
-Vg1_1 g1_1 0 0
-Vg1_2 g1_2 0 0
-Vg1_3 g1_3 0 0
-Vg2 g2 0 0
+Vcode code 0 0
 Vsig sig 0 DC 0 AC 0
 Vdd vdd 0 {vdd}
 Vtail tail 0 1.5

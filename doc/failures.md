@@ -1,6 +1,8 @@
 # Design failures
 
-Each failure met while building the channel, with its cause and its fix.
+Each failure met while building the channel, with its cause and its fix. The figures come
+from the blocks' own design benches on the schematic, run outside CI and not kept in the
+project, unless a section names a bench of benches/ or a test.
 
 ## rs_seq counted acquisition twice as fast under d_cosim
 
