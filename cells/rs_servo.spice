@@ -73,8 +73,9 @@ XCC2 z2 x2 sky130_fd_pr__cap_mim_m3_1 W=17.17 L=17.17 MF=1 $ 0.6 pF
 * CMFB sense divider
 XRD1 srvp scm vss sky130_fd_pr__res_high_po W=0.35 L=500 $ 500k units, scm = (srvp + srvn) / 4
 XRD2 srvn scm vss sky130_fd_pr__res_high_po W=0.35 L=500 $ srvn side, same as XRD1
-XRD3 scm vss vss sky130_fd_pr__res_high_po W=0.35 L=500 $ lower leg, same as XRD1
-XRD4 scm vss vss sky130_fd_pr__res_high_po W=0.35 L=500 $ same as XRD3
+XRD3 scm sdb vss sky130_fd_pr__res_high_po W=0.35 L=500 $ lower leg, same as XRD1
+XRD4 scm sdb vss sky130_fd_pr__res_high_po W=0.35 L=500 $ same as XRD3
+XMSD sdb pdb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 $ opens the divider in pd; Ron about 1% of the 250 k leg
 XCD1 srvp scm sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ 50 fF, compensated divider
 XCD2 srvn scm sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ same as XCD1
 XCD3 scm vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 $ same as XCD1

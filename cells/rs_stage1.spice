@@ -31,15 +31,15 @@ XMND1 xm pdx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 $ pd: M3-M6 off
 XMND2 cmn pdx vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 $ pd: CMFB mirror off
 
 * Input pair
-XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=28.8 L=0.5 nf=6 $ 36 uA, Vsd about 0.16 V at ss_cold
-XM1 y1 sp tail tail sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 $ weak inversion, well at source, low Vsg
-XM2 y2 sn tail tail sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 $ matched to XM1
-XM1C x1 vcm y1 y1 sky130_fd_pr__pfet_01v8 W=200 L=0.18 nf=20 $ cascode at vcm holds pair Vsd 0.18-0.27 V
-XM2C x2 vcm y2 y2 sky130_fd_pr__pfet_01v8 W=200 L=0.18 nf=20 $ matched to XM1C
+XMT tail ib vdd vdd sky130_fd_pr__pfet_01v8 W=115.2 L=0.5 nf=24 $ 144 uA for the pair gm that the noise needs; Vsd 0.15 V at ss_cold
+XM1 y1 sp tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=80 $ weak inversion at 72 uA, W grown with the tail to hold Vsg at ss_cold
+XM2 y2 sn tail tail sky130_fd_pr__pfet_01v8 W=800 L=0.15 nf=80 $ matched to XM1
+XM1C x1 vcm y1 y1 sky130_fd_pr__pfet_01v8 W=800 L=0.18 nf=80 $ cascode at vcm holds pair Vsd 0.18-0.27 V
+XM2C x2 vcm y2 y2 sky130_fd_pr__pfet_01v8 W=800 L=0.18 nf=80 $ matched to XM1C
 
 * First-stage loads
-XM3 x1 xm vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=5 $ gate at x CM through RX; L 1 for gain
-XM4 x2 xm vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=5 $ matched to XM3
+XM3 x1 xm vss vss sky130_fd_pr__nfet_01v8 W=54 L=2 nf=9 $ W/L 27 at L 2: gm under the pair gm for noise, x1 low enough for the cascode at ff_hot
+XM4 x2 xm vss vss sky130_fd_pr__nfet_01v8 W=54 L=2 nf=9 $ matched to XM3
 XRX1 x1 xa vss sky130_fd_pr__res_high_po W=0.35 L=400 $ about 750 k a side: CM diode, DM open
 XRX2 xa xm vss sky130_fd_pr__res_high_po W=0.35 L=400 $ second half of the 750 k on the x1 side
 XRX3 x2 xb vss sky130_fd_pr__res_high_po W=0.35 L=400 $ x2 side, matched to XRX1
@@ -48,15 +48,15 @@ XCX1 x1 xm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ keeps M3/M4 a diode for CM 
 XCX2 x2 xm sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ matched to XCX1
 
 * Output stage
-XM5 oan x1 vss vss sky130_fd_pr__nfet_01v8 W=300 L=1 nf=50 $ 10x M3
-XM6 oap x2 vss vss sky130_fd_pr__nfet_01v8 W=300 L=1 nf=50 $ 10x M4
+XM5 oan x1 vss vss sky130_fd_pr__nfet_01v8 W=126 L=2 nf=21 $ 2.33 x M3: 168 uA in the output stage
+XM6 oap x2 vss vss sky130_fd_pr__nfet_01v8 W=126 L=2 nf=21 $ 2.33 x M4, matched to XM5
 XM7 oap cmg vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=1 nf=18 $ 18x MPC3, set by CMFB
 XM8 oan cmg vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=1 nf=18 $ matched to XM7
 
 * Miller compensation
-XCC1 x1 za sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 MF=1 $ GBW >= 57 MHz at ff_hot
+XCC1 x1 za sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 $ 1.7 pF: 66 deg at ff_hot with the wide pair
 XRZ1 za oan vss sky130_fd_pr__res_high_po W=1.41 L=2 $ about 740 ohm
-XCC2 x2 zb sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 MF=1 $ matched to XCC1
+XCC2 x2 zb sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 $ matched to XCC1
 XRZ2 zb oap vss sky130_fd_pr__res_high_po W=1.41 L=2 $ matched to XRZ1
 Cwire_x1 x1 vss 5f $ x1 routing estimate
 Cwire_x2 x2 vss 5f $ same as Cwire_x1
@@ -69,11 +69,12 @@ XRS2a outn cs2 vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ outn side, matched
 XRS2b cs2 cs vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ matched to XRS1b
 XCS2 outn cs sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 $ matched to XCS1
 XRS3a cs cs3 vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ 200 k unit to vss, as XRS1a
-XRS3b cs3 vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ second half of that unit, as XRS1b
+XRS3b cs3 csb vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ second half of that unit, as XRS1b
 XCS3 cs vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 $ smaller than XCS1, so the divider leads
 XRS4a cs cs4 vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ same as XRS3a
-XRS4b cs4 vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ same as XRS3b
+XRS4b cs4 csb vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ same as XRS3b
 XCS4 cs vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 $ same as XCS3
+XMSC csb pdb vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 $ opens the divider in pd; Ron about 1% of the 100 k leg
 
 * CMFB amplifier
 XMTC ctail ib vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 $ 20 uA
@@ -103,8 +104,8 @@ XRFN5 rfn4 rfn5 vss sky130_fd_pr__res_high_po W=1.41 L=9.52 $ matched to XRFP1
 XRFN6 rfn5 rfn6 vss sky130_fd_pr__res_high_po W=1.41 L=9.52 $ matched to XRFP1
 XRFN7 rfn6 rfn7 vss sky130_fd_pr__res_high_po W=1.41 L=9.52 $ matched to XRFP1
 XRFN8 rfn7 sfn vss sky130_fd_pr__res_high_po W=1.41 L=9.52 $ matched to XRFP1
-XCFP outp sp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 $ lead for summing-node C
-XCFN outn sn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 $ matched to XCFP
+XCFP outp sp sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 $ lead for the 800 um pair gate capacitance at the summing node
+XCFN outn sn sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 $ matched to XCFP
 
 * Input branch 0 dB
 XRIP0_1 inp rip0_1 vss sky130_fd_pr__res_high_po W=1.41 L=9.466 $ 20 k total with 100 ohm source and switch
@@ -167,7 +168,8 @@ Cwire_sn sn vss 20f $ same as Cwire_sp
 * Input common-mode sense
 XRV1 inp vcm vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ from inp, same as XRV3
 XRV2 inn vcm vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ from inn, same as XRV3
-XRV3 vcm vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ 50 k down: vcm = input CM / 2
-XRV4 vcm vss vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ with XRV3 in parallel, the 50 k down
+XRV3 vcm vcmb vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ 50 k down: vcm = input CM / 2
+XRV4 vcm vcmb vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ with XRV3 in parallel, the 50 k down
+XMSV vcmb pdb vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 $ opens the sense in pd, so the inputs feed nothing
 XCV vcm vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ filter
 .ends

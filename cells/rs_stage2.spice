@@ -51,8 +51,9 @@ XCC2 x2 z2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 $ matched to XCC1
 * CMFB sense divider
 XRS1 outp cms vss sky130_fd_pr__res_high_po W=0.35 L=160 $ 160k units: cms = (outp+outn)/4
 XRS2 outn cms vss sky130_fd_pr__res_high_po W=0.35 L=160 $ outn side, same as XRS1
-XRS3 cms vss vss sky130_fd_pr__res_high_po W=0.35 L=160 $ lower leg, same as XRS1
-XRS4 cms vss vss sky130_fd_pr__res_high_po W=0.35 L=160 $ same as XRS3
+XRS3 cms csb vss sky130_fd_pr__res_high_po W=0.35 L=160 $ lower leg, same as XRS1
+XRS4 cms csb vss sky130_fd_pr__res_high_po W=0.35 L=160 $ same as XRS3
+XMSC csb pdb vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 $ opens the divider in pd; Ron about 1% of the 80 k leg
 XCS1 cms outp sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ compensated divider
 XCS2 cms outn sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ same as XCS1
 XCS3 cms vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 $ same as XCS1

@@ -1,9 +1,9 @@
 * Settling of the differential output after the enable edge t_en, from the transient just
-* run. The run starts from the receive-mode operating point, so its first point is the final
-* value; t_wake_us is the last time after t_en at which the output differs from it by more
-* than 20 mV, and t_ready_us is when seq_ready rises.
+* run. The final value is the reference channel's output at t = 0 (outp_ref, outn_ref);
+* t_wake_us is the last time after t_en at which the output differs from it by more than
+* 20 mV, and t_ready_us is when seq_ready rises.
 .control
-let final = v(outp)[0] - v(outn)[0]
+let final = v(outp_ref)[0] - v(outn_ref)[0]
 let err = abs(v(outp) - v(outn) - final)
 let late = time * (err gt 0.02)
 let t_last = vecmax(late)

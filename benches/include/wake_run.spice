@@ -8,10 +8,17 @@
 .include $ROOT/benches/include/sequencer.spice
 .include $ROOT/benches/include/controls.spice
 .include $ROOT/benches/include/channel.spice
+.include $ROOT/benches/include/reference.spice
 Vsig sig 0 30m
 
 .control
-save outp outn seq_ready
+save outp outn outp_ref outn_ref seq_ready xdut.xcore.xsv.tail
 tran 2n $&t_stop 0 10n
+
+* OTA3's tail through the start, once the bias has come up
+let vsd3 = vdd_level - v(xdut.xcore.xsv.tail)
+let started = time gt (t_en + 0.5u)
+let tail3_vsd_min_mv = vecmin(vsd3 * started + 10 * (1 - started)) * 1e3
+echo "tail3_vsd_min_mv = $&tail3_vsd_min_mv"
 .endc
 .include $ROOT/benches/include/settle.spice
