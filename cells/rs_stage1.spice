@@ -58,8 +58,6 @@ XCC1 x1 za sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 $ 1.7 pF: 66 deg at ff_hot 
 XRZ1 za oan vss sky130_fd_pr__res_high_po W=1.41 L=2 $ about 740 ohm
 XCC2 x2 zb sky130_fd_pr__cap_mim_m3_1 W=29 L=29 MF=1 $ matched to XCC1
 XRZ2 zb oap vss sky130_fd_pr__res_high_po W=1.41 L=2 $ matched to XRZ1
-Cwire_x1 x1 vss 5f $ x1 routing estimate
-Cwire_x2 x2 vss 5f $ same as Cwire_x1
 
 * CMFB sense divider
 XRS1a outp cs1 vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ 200 k units, out CM / 4
@@ -162,8 +160,6 @@ XRJN1 srvn rjn1 vss sky130_fd_pr__res_high_po W=1.41 L=42.214 $ matched to XRJP1
 XRJN2 rjn1 rjn2 vss sky130_fd_pr__res_high_po W=1.41 L=42.214 $ matched to XRJP1
 XRJN3 rjn2 rjn3 vss sky130_fd_pr__res_high_po W=1.41 L=42.214 $ matched to XRJP1
 XRJN4 rjn3 sn vss sky130_fd_pr__res_high_po W=1.41 L=42.214 $ matched to XRJP1
-Cwire_sp sp vss 20f $ summing-node routing
-Cwire_sn sn vss 20f $ same as Cwire_sp
 
 * Input common-mode sense
 XRV1 inp vcm vss sky130_fd_pr__res_high_po W=0.35 L=99.54 $ from inp, same as XRV3
