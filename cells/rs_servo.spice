@@ -54,8 +54,8 @@ XRM1A x1 rm1 vss sky130_fd_pr__res_high_po W=0.35 L=500 $ 2 x 500k a side, a dio
 XRM1B rm1 mb vss sky130_fd_pr__res_high_po W=0.35 L=500 $ second 500k on the x1 side
 XRM2A x2 rm2 vss sky130_fd_pr__res_high_po W=0.35 L=500 $ x2 side, matched to XRM1A
 XRM2B rm2 mb vss sky130_fd_pr__res_high_po W=0.35 L=500 $ second 500k on the x2 side
-XCM1 mb x1 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 $ keeps M3 a diode for common mode at high frequency
-XCM2 mb x2 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 $ matched to XCM1
+XCM1 mb x1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.8 pF: the load gates follow x at the wake, and stay a diode for common mode at high frequency
+XCM2 mb x2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ matched to XCM1
 XMB4 mb pdi vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 $ pd: loads and drivers off
 
 * Output stage

@@ -21,8 +21,8 @@ XMPD1 cm pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ pd: M3/M4 off
 XMPD2 dc1 pdi vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 $ pd: MC5 off
 
 * input pair
-XM1 y1 sn tail tail sky130_fd_pr__pfet_01v8 W=150 L=0.15 nf=30 $ L 0.15 for ss_cold headroom
-XM2 y2 sp tail tail sky130_fd_pr__pfet_01v8 W=150 L=0.15 nf=30 $ matched to XM1
+XM1 y1 sn tail tail sky130_fd_pr__pfet_01v8 W=175 L=0.15 nf=35 $ L 0.15, W 175: tail Vsd 0.155 V at ss_cold
+XM2 y2 sp tail tail sky130_fd_pr__pfet_01v8 W=175 L=0.15 nf=35 $ matched to XM1
 XM1C x1 vcm y1 y1 sky130_fd_pr__pfet_01v8 W=150 L=0.18 nf=30 $ cascode at vcm: pair Vsd 0.17 to 0.29 V, A0 +17 dB
 XM2C x2 vcm y2 y2 sky130_fd_pr__pfet_01v8 W=150 L=0.18 nf=30 $ matched to XM1C
 
@@ -45,8 +45,8 @@ XM8 oan ng vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1 nf=15 $ 15 x MC6, matched to
 * Miller compensation
 XRZ1 oap z1 vss sky130_fd_pr__res_high_po W=0.69 L=2 $ 1.5k nulling, above 1/gm5
 XRZ2 oan z2 vss sky130_fd_pr__res_high_po W=0.69 L=2 $ matched to XRZ1
-XCC1 x1 z1 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 $ 0.55 pF: GBW 40 MHz at ff_hot
-XCC2 x2 z2 sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 $ matched to XCC1
+XCC1 x1 z1 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.8 pF: 62 deg at ss, -40 C with low R and C
+XCC2 x2 z2 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ matched to XCC1
 
 * CMFB sense divider
 XRS1 outp cms vss sky130_fd_pr__res_high_po W=0.35 L=160 $ 160k units: cms = (outp+outn)/4
@@ -82,8 +82,8 @@ XRFP outp rfp vss sky130_fd_pr__res_high_po W=0.35 L=79.0 $ same as XRAP
 XSFP rfp pdb sp vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 $ on while active, matches XSAP
 XRFN outn rfn vss sky130_fd_pr__res_high_po W=0.35 L=79.0 $ matched to XRFP
 XSFN rfn pdb sn vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 $ matched to XSFP
-XCFP sp outp sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 $ lead, cancels the summing-node pole
-XCFN sn outn sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 $ matched to XCFP
+XCFP sp outp sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1 $ lead, cancels the summing-node pole
+XCFN sn outn sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5 MF=1 $ matched to XCFP
 
 * wiring
 Cwire_sp sp vss 15f $ summing node
