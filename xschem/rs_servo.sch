@@ -643,18 +643,19 @@ T {matched to M3} 4830 647 0 0 0.2 0.2 {layer=4}
 N 4800 650 4800 720 {lab=vss}
 
 N 3800 420 4150 420 {lab=x1}
-C {sky130_fd_pr/res_high_po.sym} 3970 450 0 0 {name=RM1A W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3970 450 2 1 {name=RM1A W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 3950 450 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {2 x 500k a side, CM diode only} 3985 485 0 0 0.2 0.2 {layer=4}
 N 3970 480 3970 530 {lab=rm1}
 C {lab_wire.sym} 3970 505 0 0 {name=l78 sig_type=std_logic lab=rm1}
-C {sky130_fd_pr/res_high_po.sym} 3970 560 0 0 {name=RM1B W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3970 560 2 1 {name=RM1B W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 3950 560 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {second 500k} 3985 595 0 0 0.2 0.2 {layer=4}
 N 3970 590 3970 620 {lab=mb}
 N 4150 420 4150 440 {lab=x1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4150 470 2 1 {name=CM1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {M3 a CM diode at HF} 4165 515 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4150 470 2 1 {name=CM1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.8 pF: load gates follow x
+at wake, CM diode at HF} 4165 515 0 0 0.2 0.2 {layer=4}
 N 4150 500 4150 620 {lab=mb}
 C {sky130_fd_pr/nfet3_01v8.sym} 4280 680 0 0 {name=MB4 W=0.42 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -666,17 +667,17 @@ N 4300 620 4300 650 {lab=mb}
 N 4300 710 4300 720 {lab=vss}
 
 N 4450 420 4800 420 {lab=x2}
-C {sky130_fd_pr/res_high_po.sym} 4630 450 0 1 {name=RM2A W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4630 450 2 0 {name=RM2A W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 4650 450 0 1 {name=l81 sig_type=std_logic lab=vss}
 T {matched to RM1A} 4615 485 0 1 0.2 0.2 {layer=4}
 N 4630 480 4630 530 {lab=rm2}
 C {lab_wire.sym} 4630 505 0 1 {name=l82 sig_type=std_logic lab=rm2}
-C {sky130_fd_pr/res_high_po.sym} 4630 560 0 1 {name=RM2B W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 4630 560 2 0 {name=RM2B W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 4650 560 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {second 500k, x2 side} 4615 595 0 1 0.2 0.2 {layer=4}
 N 4630 590 4630 620 {lab=mb}
 N 4450 420 4450 440 {lab=x2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4450 470 2 0 {name=CM2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4450 470 2 0 {name=CM2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {matched to CM1} 4435 515 0 1 0.2 0.2 {layer=4}
 N 4450 500 4450 620 {lab=mb}
 
@@ -753,7 +754,7 @@ N 5700 240 5920 240 {lab=srvp}
 C {lab_pin.sym} 5700 240 0 0 {name=l90 sig_type=std_logic lab=srvp}
 N 5700 240 5700 270 {lab=srvp}
 N 5920 240 5920 270 {lab=srvp}
-C {sky130_fd_pr/res_high_po.sym} 5700 300 0 0 {name=RD1 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 5700 300 2 1 {name=RD1 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 5680 300 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {500k unit, scm = sum / 4} 5715 345 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5920 300 0 0 {name=CD1 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -762,7 +763,7 @@ N 6140 240 6360 240 {lab=srvn}
 C {lab_pin.sym} 6140 240 0 0 {name=l92 sig_type=std_logic lab=srvn}
 N 6140 240 6140 270 {lab=srvn}
 N 6360 240 6360 270 {lab=srvn}
-C {sky130_fd_pr/res_high_po.sym} 6140 300 0 0 {name=RD2 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 6140 300 2 1 {name=RD2 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 6120 300 0 0 {name=l93 sig_type=std_logic lab=vss}
 T {as RD1} 6155 345 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6360 300 0 0 {name=CD2 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -777,20 +778,33 @@ N 5700 380 5700 430 {lab=scm}
 N 5920 380 5920 430 {lab=scm}
 N 6140 380 6140 430 {lab=scm}
 N 6360 380 6360 430 {lab=scm}
-C {sky130_fd_pr/res_high_po.sym} 5700 460 0 0 {name=RD3 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 5700 460 2 1 {name=RD3 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 5680 460 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {lower leg, as RD1} 5715 505 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5920 460 0 0 {name=CD3 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {as CD1} 5935 505 0 0 0.2 0.2 {layer=4}
-C {sky130_fd_pr/res_high_po.sym} 6140 460 0 0 {name=RD4 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 6120 460 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {as RD3} 6155 505 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/res_high_po.sym} 5920 460 2 1 {name=RD4 W=0.35 L=500 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 5900 460 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {as RD3} 5935 505 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6140 460 0 0 {name=CD3 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {as CD1} 6155 505 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6360 460 0 0 {name=CD4 W=4.85 L=4.85 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {as CD1} 6375 505 0 0 0.2 0.2 {layer=4}
-N 5700 490 5700 720 {lab=vss}
-N 5920 490 5920 720 {lab=vss}
+N 5700 490 5700 560 {lab=sdb}
+N 5920 490 5920 560 {lab=sdb}
 N 6140 490 6140 720 {lab=vss}
 N 6360 490 6360 720 {lab=vss}
+
+N 5700 560 5810 560 {lab=sdb}
+N 5810 560 5920 560 {lab=sdb}
+C {lab_wire.sym} 5870 560 0 0 {name=l105 sig_type=std_logic lab=sdb}
+N 5810 560 5810 590 {lab=sdb}
+C {sky130_fd_pr/nfet3_01v8.sym} 5790 620 0 0 {name=MSD W=4 L=0.5 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5770 620 0 0 {name=l106 sig_type=std_logic lab=pdb}
+T {opens the divider in pd,
+Ron about 1% of the 250k leg} 5840 647 0 0 0.2 0.2 {layer=4}
+N 5810 650 5810 720 {lab=vss}
 N 6540 380 6540 220 {lab=scm}
 N 6540 220 6810 220 {lab=scm}
 

@@ -129,8 +129,8 @@ N -1640 -450 -1640 -420 {lab=sp}
 N -1320 -660 -1320 -570 {lab=outp}
 N -1320 -510 -1320 -420 {lab=sp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1320 -540 2 0 {name=CFP
-W=6
-L=6
+W=6.5
+L=6.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -252,8 +252,8 @@ N -1640 -70 -1640 -40 {lab=sn}
 N -1320 -280 -1320 -190 {lab=outn}
 N -1320 -130 -1320 -40 {lab=sn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1320 -160 2 0 {name=CFN
-W=6
-L=6
+W=6.5
+L=6.5
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -503,13 +503,14 @@ estimate} -890 -150 0 0 0.2 0.2 {layer=4}
 N -620 -300 -420 -300 {lab=x1}
 N -620 -300 -620 -280 {lab=x1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -250 0 1 {name=CC1
-W=16
-L=16
+W=20
+L=20
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {0.55 pF: GBW
-40 MHz at ff_hot} -610 -272 0 0 0.2 0.2 {layer=4}
+T {0.8 pF: 62 deg
+at ss, -40 C,
+low R and C} -602 -286 0 0 0.2 0.2 {layer=4}
 N -620 -220 -620 -200 {lab=z1}
 C {lab_wire.sym} -620 -210 0 1 {name=l37 sig_type=std_logic lab=z1}
 C {sky130_fd_pr/res_high_po.sym} -620 -170 0 1 {name=RZ1
@@ -607,8 +608,8 @@ N -500 -460 -460 -460 {lab=sn}
 C {lab_pin.sym} -500 -460 0 0 {name=l41 sig_type=std_logic lab=sn}
 C {sky130_fd_pr/pfet_01v8.sym} -440 -460 0 0 {name=M1
 L=0.15
-W=150
-nf=30
+W=175
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -621,7 +622,7 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {L 0.15 for ss_cold headroom} -410 -425 0 0 0.2 0.2 {layer=4}
+T {L 0.15, W 175: tail Vsd 0.155 V at ss_cold} -410 -425 0 0 0.2 0.2 {layer=4}
 N -420 -430 -420 -390 {lab=y1}
 C {lab_wire.sym} -420 -410 0 0 {name=l42 sig_type=std_logic lab=y1}
 N -420 -390 -420 -360 {lab=y1}
@@ -731,8 +732,8 @@ N 460 -460 500 -460 {lab=sp}
 C {lab_pin.sym} 500 -460 0 1 {name=l49 sig_type=std_logic lab=sp}
 C {sky130_fd_pr/pfet_01v8.sym} 440 -460 0 1 {name=M2
 L=0.15
-W=150
-nf=30
+W=175
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -825,8 +826,8 @@ T {matched to M3} 430 -45 0 0 0.2 0.2 {layer=4}
 N 420 -300 620 -300 {lab=x2}
 N 620 -300 620 -280 {lab=x2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -250 0 0 {name=CC2
-W=16
-L=16
+W=20
+L=20
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -954,43 +955,69 @@ N 1640 -350 1640 -300 {lab=cms}
 N 1060 -300 1840 -300 {lab=cms}
 C {lab_wire.sym} 1360 -300 0 0 {name=l61 sig_type=std_logic lab=cms}
 N 1060 -300 1060 -250 {lab=cms}
-C {sky130_fd_pr/res_high_po.sym} 1060 -220 2 1 {name=RS3
-W=0.35
-L=160
-mult=1
-model=res_high_po
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1060 -220 0 0 {name=CS3
+W=7
+L=7
+MF=1
+model=cap_mim_m3_1
 spiceprefix=X}
-C {lab_pin.sym} 1040 -220 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {lower leg, as RS1} 1070 -175 0 0 0.2 0.2 {layer=4}
+T {same as CS1} 1070 -175 0 0 0.2 0.2 {layer=4}
 N 1060 -190 1060 40 {lab=vss}
 N 1240 -300 1240 -250 {lab=cms}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -220 0 0 {name=CS3
-W=7
-L=7
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-T {same as CS1} 1250 -175 0 0 0.2 0.2 {layer=4}
-N 1240 -190 1240 40 {lab=vss}
-N 1440 -300 1440 -250 {lab=cms}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -220 0 1 {name=CS4
-W=7
-L=7
-MF=1
-model=cap_mim_m3_1
-spiceprefix=X}
-T {same as CS1} 1430 -175 0 1 0.2 0.2 {layer=4}
-N 1440 -190 1440 40 {lab=vss}
-N 1640 -300 1640 -250 {lab=cms}
-C {sky130_fd_pr/res_high_po.sym} 1640 -220 2 0 {name=RS4
+C {sky130_fd_pr/res_high_po.sym} 1240 -220 2 1 {name=RS3
 W=0.35
 L=160
 mult=1
 model=res_high_po
 spiceprefix=X}
-C {lab_pin.sym} 1660 -220 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {same as RS3} 1630 -175 0 1 0.2 0.2 {layer=4}
+C {lab_pin.sym} 1220 -220 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {lower leg, as RS1} 1250 -175 0 0 0.2 0.2 {layer=4}
+N 1240 -190 1240 -130 {lab=csb}
+N 1440 -300 1440 -250 {lab=cms}
+C {sky130_fd_pr/res_high_po.sym} 1440 -220 2 0 {name=RS4
+W=0.35
+L=160
+mult=1
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} 1460 -220 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {same as RS3} 1430 -175 0 1 0.2 0.2 {layer=4}
+N 1440 -190 1440 -130 {lab=csb}
+N 1640 -300 1640 -250 {lab=cms}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -220 0 1 {name=CS4
+W=7
+L=7
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+T {same as CS1} 1630 -175 0 1 0.2 0.2 {layer=4}
 N 1640 -190 1640 40 {lab=vss}
+
+N 1240 -130 1340 -130 {lab=csb}
+N 1340 -130 1440 -130 {lab=csb}
+C {lab_wire.sym} 1290 -130 0 0 {name=l73 sig_type=std_logic lab=csb}
+N 1340 -130 1340 -100 {lab=csb}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -70 0 0 {name=MSC
+L=0.5
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1300 -70 0 0 {name=l74 sig_type=std_logic lab=pdb}
+T {opens the divider in pd,
+Ron about 1% of the 80k leg} 1350 -35 0 0 0.2 0.2 {layer=4}
+N 1340 -70 1340 -40 {lab=vss}
+N 1340 -40 1340 40 {lab=vss}
 
 N 1620 -700 1620 -630 {lab=vdd}
 N 1620 -630 1620 -600 {lab=vdd}
