@@ -1,23 +1,19 @@
-# reckon-servo build: schematics from the device lists, netlists from xschem, the sequencer
-# compiled for ngspice's d_cosim, and the project's own tests.
+# reckon-servo build: netlists from the xschem schematics, the sequencer compiled for
+# ngspice's d_cosim, and the project's own tests.
 
-CELLS      := rs_bias rs_stage1 rs_stage2 rs_servo
-XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS   := $(CELLS:%=build/netlist/%.spice)
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
-PYTHON     ?= python3
+CELLS     := rs_bias rs_stage1 rs_stage2 rs_servo
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+PYTHON    ?= python3
+CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
+CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
 
-.PHONY: all netlists schematics seq test signoff clean
-.PRECIOUS: xschem/%.sch xschem/%.sym
+.PHONY: all netlists seq test signoff crossings clean
 
 all: netlists seq
 
-schematics: $(SCHEMATICS)
 netlists: $(NETLISTS)
 seq: build/rs_seq.vvp
-
-xschem/%.sch xschem/%.sym: cells/%.spice tools/spice2sch.tcl
-	tclsh tools/spice2sch.tcl $< xschem
 
 # xschem needs its user folder even with an empty HOME, and its exit status says nothing
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -25,22 +21,24 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o ../build/netlist $*.sch
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+	@! grep -q '\bnet[0-9]' $@ || { echo "netlist of $* has an unnamed net"; rm -f $@; exit 1; }
 
 build/rs_seq.vvp: rtl/rs_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ $<
 
-# the committed schematics must be the ones the device lists give
 test: all
-	@for cell in $(CELLS); do \
-	  tclsh tools/spice2sch.tcl cells/$$cell.spice build/schcheck >/dev/null || exit 1; \
-	  cmp -s build/schcheck/$$cell.sch xschem/$$cell.sch && cmp -s build/schcheck/$$cell.sym xschem/$$cell.sym \
-	    || { echo "xschem/$$cell is stale: run make schematics"; exit 1; }; \
-	done
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/reckon_servo.toml
+	signoff run signoff/rs_stage1.toml
+
+# each block's shortest benches at the crossings of the specification's ranges, outside CI
+crossings: all
+	@mkdir -p build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 \
+	  --out build/crossings | tee build/crossings.log
 
 clean:
 	rm -rf build

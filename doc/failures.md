@@ -97,3 +97,60 @@ The loop benches first took a0_db as the amplifier's output over its input in th
 injection run. There the injected source, not the amplifier, drives the load, so the ratio is
 the unloaded gain (12 dB above the loaded one here). a0_db now comes from a separate run at
 1 kHz driven from the channel's input source, with the amplifier driving its own network.
+
+## Stage 1's loads set the noise
+
+The noise stretch row read 29 to 44 nV/rtHz. A per-device .noise run at 1 MHz (tt and
+ff_hot, code 5) put 80 to 82 % of the output noise power in stage 1's first-stage NMOS loads,
+about half thermal and half 1/f. Their gm was larger than the pair's (0.32 mS against
+0.25 mS at tt): at 16.6 uA the loads were in weak inversion while the L = 0.15 pair, limited
+by its short channel, reached only 15 S/A. The loads cannot be pushed far into strong
+inversion, because x1 would then leave the cascode too little Vsd at ff_hot (0.19 V now), so
+the pair's current grew instead. Three attempts, all on the schematic at the three corners:
+
+| attempt | change | noise | pm_stage1 | i_active at tt |
+|---|---|---|---|---|
+| 1 | tail 108 uA, pair and cascodes W 600, loads 54/2, drivers 162/2, Cc 20.5 um | 17.4 to 25.0 | 47.2 to 53.5 | 0.983 mA |
+| 2 | tail 144 uA, pair and cascodes W 800, drivers 126/2, Cc 23.6 um | 16.1 to 22.5 | 45.4 to 53.8 | 1.026 mA |
+| 3 | as 2, lead capacitor 15 um (was 10), Cc 29 um | 16.1 to 22.5 | 65.7 to 71.9 | 1.026 mA |
+
+The wide pair adds gate capacitance at the summing node, which cost the margin in attempts 1
+and 2. A 20 um lead capacitor over-compensated it (52 to 53 deg); 15 um with a larger Miller
+capacitor holds 65.7 deg. Attempt 3 is the circuit.
+
+## Ten microamps from the input pins in power-down
+
+In power-down the macro drew 9.3 uA (tt) to 10.6 uA (ff_hot) from the input source through the
+vcm sense and through Rin, Rinj and the reset switches into the three CMFB dividers, though its
+own vdd drew well under a nanoamp. The pd bench did not see it, because it measured vdd
+alone. An NMOS switch at the foot of the vcm sense and of each divider now opens in
+power-down, and the bench adds the current from the input source: 1.0 to 2.0 nA at 85 C.
+
+## The integrator's common mode after a wake at ss_cold
+
+With the dividers open the channel's nodes float in power-down, so the wake runs now start
+from the power-down operating point. At ss_cold and 30 dB the servo's outputs both fall to
+ground some 0.4 us after the enable edge and stay there for about 0.3 us, while the output
+sits near 1 V differential. OTA3's first-stage loads take their gate through a 1 M
+common-mode sense that is held at vss in power-down, so after the wake the x nodes run high
+and the output drivers sink more than the PMOS loads can source, even with the CMFB fully on.
+The integrating capacitors then hold a common-mode charge (sump 0.68 V, srvp 0.36 V at 2.4 us),
+which leaves OTA3's tail only 80 mV until about 3 us. The wake row is met (1.87 us), and the
+excursion is explained but not removed. What was tried:
+
+- A 0.8 pF MIM on each half of the sense (was 0.2 pF) lets the load gates follow x. It cut the
+  0 dB wake at ss_cold from 1.40 to 0.83 us and is kept; the 30 dB wake did not move.
+- Holding the reset of C for about 0.35 us past the fall of pd (a slow inverter on a 1 pF
+  MIM) changed nothing: the collapse comes after the release, from the drivers. Its first
+  cut, with a W/L 0.42/20 device, also stopped the power-down operating point converging at
+  ss_cold (a singular drain node at the bin edge of L = 20). Removed.
+- PMOS loads and their CMFB diode twice as wide, for more pull-up range: no change. Removed.
+
+## Stage 2's margin at the crossings
+
+Stage 2's differential margin at its 0 dB code was 57.0 deg at ff_hot and 52.3 deg at ss,
+-40 C, 1.62 V with low R and C, where the Miller capacitor is smallest and the pair fastest.
+A 0.8 pF Miller capacitor (was 0.55 pF) and a 6.5 um lead capacitor (was 6 um) give 62.1 to
+73.8 deg over the three corners and the four crossings. Stage 1's new output common mode
+(20 mV higher) had cut stage 2's tail to 148 mV at ss_cold, so its pair grew from W 150 to
+175, which restores 156 mV.
