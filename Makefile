@@ -44,3 +44,16 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Layout of rs_stage1, drawn by one Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+
+layout: build/layout/rs_stage1.mag
+
+build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
+	@test -s build/layout/rs_stage1.gds || { grep -i error build/layout.log; exit 1; }
+
+layout-png: build/layout/rs_stage1.gds
+	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png

@@ -1,0 +1,550 @@
+# rs_stage1 layout: kit device generators, our own straps and a two-sided wiring channel
+
+# Device sizes
+set pair_w     10
+set pair_l     0.15
+set pair_nf    20
+set casc_l     0.18
+set tail_w     4.8
+set tail_nf    12
+set load_w     6
+set driver_w   6
+set out_l      2
+set pload_w    4
+set seg_l      {0 9.466 1 9.433 2 9.355 3 9.163}
+set seg_n      {0 8 1 4 2 2 3 1}
+set switch_w   {0 1.8 1 1.795 2 1.79 3 1.785}
+set switch_nf  {0 4 1 8 2 16 3 32}
+set rf_l       9.52
+set rf_n       8
+set rinj_l     42.214
+set rinj_n     4
+set rx_l       50
+set rx_n       8
+set rs_l       49.77
+
+# Wiring pitch (um): columns on metal3 run from each terminal to the channel, tracks on metal2
+set pitch      0.8
+set row_gap    2.0
+set bar_gap    0.48
+
+set root [pwd]
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain *.mag *.ext *.gds] { file delete $old }
+load rs_stage1
+snap internal
+
+# Drawing helpers
+proc q {x} { return [format %.3f [expr {round($x * 200.0) / 200.0}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { pad metal1 $x $y 0.16; pad metal2 $x $y 0.16; pad via1 $x $y 0.13 }
+proc via2 {x y} { pad metal2 $x $y 0.2; pad metal3 $x $y 0.2; pad via2 $x $y 0.14 }
+proc via3 {x y} { pad metal3 $x $y 0.2; pad metal4 $x $y 0.2; pad via3 $x $y 0.16 }
+
+# Net bookkeeping
+proc global_net {net} { return [expr {[string index $net 0] ne "."}] }
+
+proc use {half net} {
+    global nets
+    if {[global_net $net] && [lsearch -exact $nets($half) $net] < 0} { lappend nets($half) $net }
+}
+
+proc column {half net x y} {
+    global columns dry
+    if {$dry} { use $half $net; return }
+    lappend columns [list $half $net $x $y]
+}
+
+proc gap {half d} { global cursor; set cursor($half) [expr {$cursor($half) + $d}] }
+
+# Rectangles of a generated cell, by layer, in um
+proc geometry {cell} {
+    if {![file exists $cell.mag]} { writeall force $cell }
+    set f [open $cell.mag]
+    set text [read $f]
+    close $f
+    set shapes [dict create]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend shapes $layer [list [expr {$a / 200.0}] [expr {$b / 200.0}] \
+                [expr {$c / 200.0}] [expr {$d / 200.0}]]
+        }
+    }
+    return $shapes
+}
+
+proc extent {rects} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Generate a device, place its footprint at the cursor against the channel, return its shapes
+# shifted to the layout's coordinates
+proc place {half name gen args} {
+    global cursor base
+    select clear
+    box -2000um -2000um -2000um -2000um
+    magic::gencell sky130::$gen $name {*}$args
+    set cell [instance list celldef $name]
+    set shapes [geometry $cell]
+    set all {}
+    dict for {layer rects} $shapes {
+        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    }
+    lassign [extent $all] x0 y0 x1 y1
+    select cell $name
+    lassign [box values] sx0 sy0 sx1 sy1
+    set sx0 [expr {$sx0 / 200.0}]
+    set sy0 [expr {$sy0 / 200.0}]
+    set sy1 [expr {$sy1 / 200.0}]
+    set move_x [expr {$cursor($half) - $sx0}]
+    set move_y [expr {$half eq "top" ? $base(top) - $sy0 : $base(bot) - $sy1}]
+    if {$move_x >= 0} { move e [q $move_x]um } else { move w [q [expr {-$move_x}]]um }
+    if {$move_y >= 0} { move n [q $move_y]um } else { move s [q [expr {-$move_y}]]um }
+    set dx [expr {$sx0 - $x0 + $move_x}]
+    set dy [expr {$sy0 - $y0 + $move_y}]
+    set cursor($half) [expr {$x1 + $dx}]
+    set moved [dict create]
+    dict for {layer rects} $shapes {
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend moved $layer [list [expr {$a + $dx}] [expr {$b + $dy}] \
+                [expr {$c + $dx}] [expr {$d + $dy}]]
+        }
+    }
+    return $moved
+}
+
+# MOS device: source and drain fingers strapped on metal2, gates on metal1, body through the
+# guard ring; the source column runs at the left, gate, drain and body at the right
+proc fet {half name kind w l nf d g s b} {
+    global dry
+    if {$dry} { foreach net [list $d $g $s $b] { use $half $net }; return }
+    set top [expr {$half eq "top"}]
+    gap $half 1.0
+    set shapes [place $half $name sky130_fd_pr__${kind}fet_01v8 w $w l $l nf $nf guard 1 \
+        topc 1 botc [expr {$l < 0.26 ? 1 : 0}] viagb [expr {$top ? 100 : 0}] viagt [expr {$top ? 0 : 100}] \
+        viagl 0 viagr 0]
+    set contacts [lsort -real -index 0 [dict get $shapes ${kind}diffc]]
+    set ring [extent [dict get $shapes [expr {$kind eq "p" ? "nsubdiffcont" : "psubdiffcont"}]]]
+    lassign $ring rx0 ry0 rx1 ry1
+    set ring_y [expr {$top ? ($ry0 + 0.085) : ($ry1 - 0.085)}]
+
+    # Source and drain straps
+    lassign [lindex $contacts 0] cx0 cy0 cx1 cy1
+    set mid [expr {($cy0 + $cy1) / 2.0}]
+    set quarter [expr {$nf > 1 ? ($cy1 - $cy0) / 4.0 : 0}]
+    set ys [expr {$mid + $quarter}]
+    set yd [expr {$mid - $quarter}]
+    set xs [expr {$rx0 - 0.6}]
+    set xg [expr {$rx1 + 0.6}]
+    set xd [expr {$xg + $::pitch}]
+    set xb [expr {$xd + $::pitch}]
+    set i 0
+    set slast $xs
+    set dfirst $xd
+    foreach c $contacts {
+        set x [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}]
+        if {$i % 2 == 0} {
+            via1 $x $ys
+            set slast $x
+        } else {
+            via1 $x $yd
+            if {$dfirst == $xd} { set dfirst $x }
+        }
+        incr i
+    }
+    rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.15}] $slast [expr {$ys + 0.15}]
+    rect metal2 $dfirst [expr {$yd - 0.15}] [expr {$xd + 0.2}] [expr {$yd + 0.15}]
+    via2 $xs $ys
+    via2 $xd $yd
+    column $half $s $xs $ys
+    column $half $d $xd $yd
+
+    # Gate straps above and below the fingers, joined beside the ring
+    set upper {}
+    set lower {}
+    foreach p [dict get $shapes polycont] {
+        if {[lindex $p 1] > $mid} { lappend upper $p } else { lappend lower $p }
+    }
+    set gate_y {}
+    foreach group [list $upper $lower] {
+        if {![llength $group]} { continue }
+        lassign [extent $group] px0 py0 px1 py1
+        rect metal1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$xg + 0.15}] [expr {$py1 + 0.03}]
+        lappend gate_y [expr {($py0 + $py1) / 2.0}]
+    }
+    if {[llength $gate_y] == 2} {
+        rect metal1 [expr {$xg - 0.15}] [lindex $gate_y 0] [expr {$xg + 0.15}] [lindex $gate_y 1]
+    }
+    set yg [expr {$top ? [lindex $gate_y end] : [lindex $gate_y 0]}]
+    via1 $xg $yg
+    via2 $xg $yg
+    column $half $g $xg $yg
+
+    # Body from the ring's metal1 side
+    rect metal1 [expr {$rx1 - 0.3}] [expr {$ring_y - 0.115}] $xb [expr {$ring_y + 0.115}]
+    via1 $xb $ring_y
+    via2 $xb $ring_y
+    column $half $b $xb $ring_y
+    global cursor
+    set cursor($half) [expr {max($cursor($half), $xb + 0.6)}]
+}
+
+# Series chain of n segments from one net to another, each segment as {near far}
+proc chain {from to n tag} {
+    set nodes [list $from]
+    for {set k 1} {$k < $n} {incr k} { lappend nodes .$tag$k }
+    lappend nodes $to
+    set segments {}
+    for {set k 1} {$k <= $n} {incr k} {
+        set a [lindex $nodes [expr {$k - 1}]]
+        set b [lindex $nodes $k]
+        lappend segments [expr {$k % 2 ? [list $a $b] : [list $b $a]}]
+    }
+    return $segments
+}
+
+proc interleave {p n} {
+    set out {}
+    foreach a $p b $n { lappend out $a $b }
+    return $out
+}
+
+# Array of res_high_po bars; local nets (named with a leading dot) are jumpered on metal2 at
+# two levels of each end contact, other nets go to the channel from the third level
+proc resistors {half name model l bars} {
+    global dry cursor
+    if {$dry} { foreach bar $bars { foreach net $bar { use $half $net } }; return }
+    set shapes [place $half $name $model l $l nx [llength $bars] guard 0]
+    set top [expr {$half eq "top"}]
+    set heads {}
+    foreach r [dict get $shapes xpolycontact] { lappend heads $r }
+    set mid [expr {([lindex [extent $heads] 1] + [lindex [extent $heads] 3]) / 2.0}]
+    set near {}
+    set far {}
+    foreach r [lsort -real -index 0 $heads] {
+        set is_low [expr {[lindex $r 1] < $mid}]
+        if {$is_low == $top} { lappend near $r } else { lappend far $r }
+    }
+    set wide [expr {[lindex $near 0 2] - [lindex $near 0 0] > 1.0}]
+    set jumpers [dict create]
+    foreach bar $bars n $near f $far {
+        foreach net $bar r [list $n $f] end {near far} {
+            lassign $r x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2.0}]
+            if {[global_net $net]} {
+                if {$wide} {
+                    set x [expr {$end eq "near" ? $x - 0.35 : $x + 0.35}]
+                } elseif {$end eq "far"} {
+                    error "$name: $net at a narrow bar's far end"
+                }
+                set y [expr {$y0 + 1.6}]
+                via1 $x $y
+                via2 $x $y
+                column $half $net $x $y
+            } else {
+                dict lappend jumpers $end,$net [list $x $y0]
+            }
+        }
+    }
+    set taken {}
+    dict for {key ends} $jumpers {
+        if {[llength $ends] != 2} { error "$name: $key has [llength $ends] ends" }
+        lassign [lsort -real -index 0 $ends] a b
+        set xa [lindex $a 0]
+        set xb [lindex $b 0]
+        set end [lindex [split $key ,] 0]
+        foreach level {0.35 0.95} {
+            set clash 0
+            foreach t $taken {
+                lassign $t tend tlevel ta tb
+                if {$tend eq $end && $tlevel == $level && $xa < $tb + 0.6 && $xb > $ta - 0.6} { set clash 1 }
+            }
+            if {!$clash} { break }
+        }
+        if {$clash} { error "$name: no level for $key" }
+        lappend taken [list $end $level $xa $xb]
+        set y [expr {[lindex $a 1] + $level}]
+        via1 $xa $y
+        via1 $xb $y
+        rect metal2 $xa [expr {$y - 0.16}] $xb [expr {$y + 0.16}]
+    }
+    set cursor($half) [expr {$cursor($half) + $::bar_gap}]
+}
+
+# MIM capacitor: bottom plate straight down its metal3, top plate out on metal4 past the
+# plate's edge and down through via3
+proc mim {half name w l top bottom} {
+    global dry base cursor
+    if {$dry} { use $half $top; use $half $bottom; return }
+    gap $half 1.0
+    set sign [expr {$half eq "top" ? 1 : -1}]
+    set base($half) [expr {$base($half) + $sign * 1.2}]
+    set shapes [place $half $name sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set base($half) [expr {$base($half) - $sign * 1.2}]
+    lassign [extent [dict get $shapes metal3]] px0 py0 px1 py1
+    lassign [extent [dict get $shapes mimcapcontact]] tx0 ty0 tx1 ty1
+    set xb [expr {$px0 + 0.4}]
+    set xt [expr {$xb + $::pitch + 0.2}]
+    if {$sign > 0} {
+        column $half $bottom $xb [expr {$py0 + 0.3}]
+        set yv [expr {$py0 - 0.7}]
+        rect metal4 [expr {$xt - 0.2}] $yv [expr {$xt + 0.2}] [expr {$ty0 + 0.4}]
+    } else {
+        column $half $bottom $xb [expr {$py1 - 0.3}]
+        set yv [expr {$py1 + 0.7}]
+        rect metal4 [expr {$xt - 0.2}] [expr {$ty1 - 0.4}] [expr {$xt + 0.2}] $yv
+    }
+    via3 $xt $yv
+    column $half $top $xt $yv
+    set cursor($half) [expr {$cursor($half) + 1.0}]
+}
+
+# Inverter of the control buffers
+proc inverter {half name in out} {
+    fet $half ${name}n n 0.42 0.5 1 $out $in vss vss
+    fet $half ${name}p p 0.84 0.5 1 $out $in vdd vdd
+}
+
+# Floorplan: the p half above the channel, the n half mirrored below it
+proc floorplan {} {
+    global cursor
+    foreach v {pair_w pair_l pair_nf casc_l tail_w tail_nf load_w driver_w out_l pload_w seg_l seg_n
+               switch_w switch_nf rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l} { global $v }
+    set cursor(top) 0
+    set cursor(bot) 0
+
+    # Rin1 and Rf1, one interdigitated array with a dummy at each end
+    resistors top rdum1 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
+    foreach b {0 1 2 3} {
+        set n [dict get $seg_n $b]
+        resistors top rin$b sky130_fd_pr__res_high_po_1p41 [dict get $seg_l $b] \
+            [interleave [chain inp sip$b $n rip$b] [chain inn sin$b $n rin$b]]
+    }
+    resistors top rf sky130_fd_pr__res_high_po_1p41 $rf_l \
+        [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
+    resistors top rdum2 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
+
+    # Rinj, interdigitated the same way
+    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
+    resistors bot rinj sky130_fd_pr__res_high_po_1p41 $rinj_l \
+        [interleave [chain srvp sp $rinj_n rjp] [chain srvn sn $rinj_n rjn]]
+    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
+
+    # Switches at the summing nodes
+    gap top 2
+    gap bot 2
+    foreach b {0 1 2 3} {
+        fet top swip$b n [dict get $switch_w $b] 0.15 [dict get $switch_nf $b] sip$b gs$b sp vss
+        fet bot swin$b n [dict get $switch_w $b] 0.15 [dict get $switch_nf $b] sin$b gs$b sn vss
+    }
+    fet top swfp n 1.8 0.15 4 sfp pdb sp vss
+    fet bot swfn n 1.8 0.15 4 sfn pdb sn vss
+
+    # Tail source, split over both halves
+    gap top 2
+    gap bot 2
+    fet top mta p $tail_w 0.5 $tail_nf tail ib vdd vdd
+    fet bot mtb p $tail_w 0.5 $tail_nf tail ib vdd vdd
+    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
+    set cursor(bot) $cursor(top)
+
+    # Input pair, ABBA above and BAAB below
+    fet top pd1 p $pair_w $pair_l 2 tail tail tail tail
+    fet bot pd2 p $pair_w $pair_l 2 tail tail tail tail
+    foreach u {a b c d} {
+        set side_top [expr {$u eq "a" || $u eq "d" ? 1 : 2}]
+        set side_bot [expr {3 - $side_top}]
+        fet top m${side_top}$u p $pair_w $pair_l $pair_nf y$side_top s[expr {$side_top == 1 ? "p" : "n"}] tail tail
+        fet bot m${side_bot}$u p $pair_w $pair_l $pair_nf y$side_bot s[expr {$side_bot == 1 ? "p" : "n"}] tail tail
+    }
+    fet top pd3 p $pair_w $pair_l 2 tail tail tail tail
+    fet bot pd4 p $pair_w $pair_l 2 tail tail tail tail
+
+    # Cascodes, the same pattern
+    fet top cd1 p $pair_w $casc_l 2 vdd vdd vdd vdd
+    fet bot cd2 p $pair_w $casc_l 2 vdd vdd vdd vdd
+    foreach u {a b c d} {
+        set side_top [expr {$u eq "a" || $u eq "d" ? 1 : 2}]
+        set side_bot [expr {3 - $side_top}]
+        fet top m${side_top}c$u p $pair_w $casc_l $pair_nf x$side_top vcm y$side_top y$side_top
+        fet bot m${side_bot}c$u p $pair_w $casc_l $pair_nf x$side_bot vcm y$side_bot y$side_bot
+    }
+    fet top cd3 p $pair_w $casc_l 2 vdd vdd vdd vdd
+    fet bot cd4 p $pair_w $casc_l 2 vdd vdd vdd vdd
+    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
+    set cursor(bot) $cursor(top)
+
+    # First-stage loads with their CM resistors and capacitors
+    gap top 1
+    gap bot 1
+    fet top m3 n $load_w $out_l 9 x1 xm vss vss
+    fet bot m4 n $load_w $out_l 9 x2 xm vss vss
+    gap top 1
+    gap bot 1
+    resistors top rx1 sky130_fd_pr__res_high_po_0p35 $rx_l \
+        [concat [chain x1 xa $rx_n rxa] [chain xa xm $rx_n rxb]]
+    resistors bot rx2 sky130_fd_pr__res_high_po_0p35 $rx_l \
+        [concat [chain x2 xb $rx_n rxc] [chain xb xm $rx_n rxd]]
+    mim top cx1 7 7 x1 xm
+    mim bot cx2 7 7 x2 xm
+
+    # Output stage
+    fet top m5 n $driver_w $out_l 21 oan x1 vss vss
+    fet bot m6 n $driver_w $out_l 21 oap x2 vss vss
+    fet top m8 p $pload_w 1 18 oan cmg vdd vdd
+    fet bot m7 p $pload_w 1 18 oap cmg vdd vdd
+
+    # Miller compensation
+    mim top cc1 29 29 x1 za
+    mim bot cc2 29 29 x2 zb
+    resistors top rz1 sky130_fd_pr__res_high_po_1p41 2 {{za oan}}
+    resistors bot rz2 sky130_fd_pr__res_high_po_1p41 2 {{zb oap}}
+
+    # Feedback capacitors
+    mim top cfp 15 15 outp sp
+    mim bot cfn 15 15 outn sn
+
+    # CMFB sense divider
+    resistors top rs1 sky130_fd_pr__res_high_po_0p35 $rs_l \
+        [concat [chain outp cs 4 rs1] [chain cs csb 4 rs3]]
+    resistors bot rs2 sky130_fd_pr__res_high_po_0p35 $rs_l \
+        [concat [chain outn cs 4 rs2] [chain cs csb 4 rs4]]
+    mim top cs1 10 10 outp cs
+    mim bot cs2 10 10 outn cs
+    mim top cs3 5 5 cs vss
+    mim bot cs4 5 5 cs vss
+    fet top msc n 5 0.5 2 csb pdb vss vss
+
+    # CMFB amplifier
+    fet bot mtc p 4 0.5 4 ctail ib vdd vdd
+    fet top mc1 p 5 0.15 2 cmn cs ctail ctail
+    fet bot mc2 p 5 0.15 2 cd2 vcm ctail ctail
+    fet top mnc1 n 2 0.5 1 cmn cmn vss vss
+    fet bot mnc2 n 2 0.5 1 cd2 cd2 vss vss
+    fet top mnc3 n 2 0.5 1 cmg cmn vss vss
+    fet bot mpc3 p 4 1 1 cmg cmg vdd vdd
+
+    # Input common-mode sense
+    resistors top rv1 sky130_fd_pr__res_high_po_0p35 $rs_l \
+        [concat [chain inp vcm 2 rv1] [chain vcm vcmb 2 rv3]]
+    resistors bot rv2 sky130_fd_pr__res_high_po_0p35 $rs_l \
+        [concat [chain inn vcm 2 rv2] [chain vcm vcmb 2 rv4]]
+    fet top msv n 5 0.5 2 vcmb pdb vss vss
+    mim bot cv 20 20 vcm vss
+
+    # Bias and power-down
+    fet top mpb p 4 0.5 2 ib ib vdd vdd
+    fet top mpd1 p 1 0.5 1 ib pdb vdd vdd
+    fet bot mpd2 p 1 0.5 1 cmg pdb vdd vdd
+    fet top mnd1 n 1 0.5 1 xm pdx vss vss
+    fet bot mnd2 n 1 0.5 1 cmn pdx vss vss
+
+    # Control buffers
+    inverter top pda pd pdb
+    inverter bot pdb pdb pdx
+    inverter top g10a g1_0 g10b
+    inverter top g10b g10b gs0
+    inverter top g11a g1_1 g11b
+    inverter top g11b g11b gs1
+    inverter bot g12a g1_2 g12b
+    inverter bot g12b g12b gs2
+    inverter bot g13a g1_3 g13b
+    inverter bot g13b g13b gs3
+}
+
+# A dry pass lists the nets of each half, which sizes the channel
+set nets(top) {vss vdd}
+set nets(bot) {vss vdd}
+set columns {}
+set base(top) 0
+set base(bot) 0
+set dry 1
+floorplan
+
+set track_y [dict create]
+set y [expr {-$row_gap}]
+foreach net $nets(top) {
+    dict set track_y top,$net $y
+    set y [expr {$y - $pitch}]
+}
+set y [expr {$y - $pitch}]
+foreach net $nets(bot) {
+    dict set track_y bot,$net $y
+    set y [expr {$y - $pitch}]
+}
+set base(bot) [expr {$y + $pitch - $row_gap}]
+
+set dry 0
+floorplan
+
+# Columns down (or up) to their tracks
+set reach [dict create]
+foreach c $columns {
+    lassign $c half net x y
+    set ty [dict get $track_y $half,$net]
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
+    via2 $x $ty
+    dict lappend reach $half,$net $x
+}
+
+# Nets on both halves meet through a riser at the left end
+set riser -2.0
+foreach net $nets(top) {
+    if {[lsearch -exact $nets(bot) $net] < 0} { continue }
+    set y0 [dict get $track_y top,$net]
+    set y1 [dict get $track_y bot,$net]
+    rect metal3 [expr {$riser - 0.15}] $y0 [expr {$riser + 0.15}] $y1
+    via2 $riser $y0
+    via2 $riser $y1
+    dict lappend reach top,$net $riser
+    dict lappend reach bot,$net $riser
+    set riser [expr {$riser - $pitch}]
+}
+
+# Tracks
+dict for {key xs} $reach {
+    set ty [dict get $track_y $key]
+    set xs [lsort -real $xs]
+    rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
+}
+
+# Ports, labelled on their tracks at the left end
+set index 1
+foreach port {vdd vss inp inn oap oan outp outn srvp srvn vcm g1_0 g1_1 g1_2 g1_3 pd ib} {
+    set half [expr {[dict exists $reach top,$port] ? "top" : "bot"}]
+    set xs [lsort -real [dict get $reach $half,$port]]
+    set x [lindex $xs 0]
+    set ty [dict get $track_y $half,$port]
+    box [q [expr {$x - 0.1}]]um [q [expr {$ty - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$ty + 0.1}]]um
+    label $port FreeSans 0.2um 0 0 0 c metal2
+    port make $index
+    incr index
+}
+
+select top cell
+puts "rs_stage1 size [box width] x [box height] (internal units)"
+writeall force
+gds write rs_stage1.gds
+cd $root
+quit -noprompt
