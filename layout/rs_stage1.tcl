@@ -152,9 +152,8 @@ proc fet {half name kind w l nf d g s b} {
     # Source and drain straps
     lassign [lindex $contacts 0] cx0 cy0 cx1 cy1
     set mid [expr {($cy0 + $cy1) / 2.0}]
-    set quarter [expr {$nf > 1 ? ($cy1 - $cy0) / 4.0 : 0}]
-    set ys [expr {$mid + $quarter}]
-    set yd [expr {$mid - $quarter}]
+    set ys [expr {$nf > 1 ? $mid + ($cy1 - $cy0) / 4.0 : $mid - 0.1}]
+    set yd [expr {$nf > 1 ? $mid - ($cy1 - $cy0) / 4.0 : $mid - 0.1}]
     set xs [expr {$rx0 - 0.6}]
     set xg [expr {$rx1 + 0.6}]
     set xd [expr {$xg + $::pitch}]
@@ -292,31 +291,39 @@ proc resistors {half name model l bars} {
     set cursor($half) [expr {$cursor($half) + $::bar_gap}]
 }
 
-# MIM capacitor: bottom plate straight down its metal3, top plate out on metal4 past the
-# plate's edge and down through via3
+# MIM capacitor: both plates leave on metal4 (the top plate from its middle, the bottom plate
+# from the generator's strap) and drop to metal3 past the 1.34 um keep-out around the capacitor
 proc mim {half name w l top bottom} {
     global dry base cursor
     if {$dry} { use $half $top; use $half $bottom; return }
     gap $half 1.0
     set sign [expr {$half eq "top" ? 1 : -1}]
-    set base($half) [expr {$base($half) + $sign * 1.2}]
+    set base($half) [expr {$base($half) + $sign * 2.2}]
     set shapes [place $half $name sky130_fd_pr__cap_mim_m3_1 w $w l $l]
-    set base($half) [expr {$base($half) - $sign * 1.2}]
+    set base($half) [expr {$base($half) - $sign * 2.2}]
     lassign [extent [dict get $shapes metal3]] px0 py0 px1 py1
     lassign [extent [dict get $shapes mimcapcontact]] tx0 ty0 tx1 ty1
-    set xb [expr {$px0 + 0.4}]
-    set xt [expr {$xb + $::pitch + 0.2}]
-    if {$sign > 0} {
-        column $half $bottom $xb [expr {$py0 + 0.3}]
-        set yv [expr {$py0 - 0.7}]
-        rect metal4 [expr {$xt - 0.2}] $yv [expr {$xt + 0.2}] [expr {$ty0 + 0.4}]
-    } else {
-        column $half $bottom $xb [expr {$py1 - 0.3}]
-        set yv [expr {$py1 + 0.7}]
-        rect metal4 [expr {$xt - 0.2}] [expr {$ty1 - 0.4}] [expr {$xt + 0.2}] $yv
+    set strap {}
+    foreach r [dict get $shapes metal4] {
+        if {[lindex $r 0] > $tx1} { lappend strap $r }
     }
-    via3 $xt $yv
-    column $half $top $xt $yv
+    lassign [extent $strap] sx0 sy0 sx1 sy1
+    set xt [expr {$tx0 + 1.0}]
+    set xb [expr {($sx0 + $sx1) / 2.0}]
+    if {$sign > 0} {
+        set yv [expr {$py0 - 1.5}]
+        set yt [expr {$ty0 + 0.4}]
+        set yb [expr {$sy0 + 0.4}]
+    } else {
+        set yv [expr {$py1 + 1.5}]
+        set yt [expr {$ty1 - 0.4}]
+        set yb [expr {$sy1 - 0.4}]
+    }
+    foreach x [list $xt $xb] y [list $yt $yb] net [list $top $bottom] {
+        rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yv
+        via3 $x $yv
+        column $half $net $x $yv
+    }
     set cursor($half) [expr {$cursor($half) + 1.0}]
 }
 
