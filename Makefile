@@ -52,6 +52,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/rs_stage1.mag
 
 build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
+	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
 	@test -s build/layout/rs_stage1.gds || { grep -i error build/layout.log; exit 1; }
 

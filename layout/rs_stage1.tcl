@@ -368,6 +368,10 @@ proc floorplan {} {
     fet top swfp n 1.8 0.15 4 sfp pdb sp vss
     fet bot swfn n 1.8 0.15 4 sfn pdb sn vss
 
+    # Feedback capacitors beside the switches, so the summing nodes stay short
+    mim top cfp 15 15 outp sp
+    mim bot cfn 15 15 outn sn
+
     # Tail source, split over both halves
     gap top 2
     gap bot 2
@@ -427,10 +431,6 @@ proc floorplan {} {
     mim bot cc2 29 29 x2 zb
     resistors top rz1 sky130_fd_pr__res_high_po_1p41 2 {{za oan}}
     resistors bot rz2 sky130_fd_pr__res_high_po_1p41 2 {{zb oap}}
-
-    # Feedback capacitors
-    mim top cfp 15 15 outp sp
-    mim bot cfn 15 15 outn sn
 
     # CMFB sense divider
     resistors top rs1 sky130_fd_pr__res_high_po_0p35 $rs_l \

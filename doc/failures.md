@@ -97,3 +97,24 @@ The loop benches first took a0_db as the amplifier's output over its input in th
 injection run. There the injected source, not the amplifier, drives the load, so the ratio is
 the unloaded gain (12 dB above the loaded one here). a0_db now comes from a separate run at
 1 kHz driven from the channel's input source, with the amplifier driving its own network.
+
+## rs_stage1 layout: every supply shorted to the substrate
+
+The first layout shorted vdd, vss, ib and a handful of signal nets together. The script took
+a generated device's own coordinates as if the instance sat at the origin, but gencell puts
+the cell's lower-left corner (its guard ring's centre line for a transistor) at the box, so
+every strap and via landed a few microns off its finger. The script now reads where the
+instance was placed from its selection box and shifts the parsed shapes by that offset.
+
+## rs_stage1 layout: CMFB divider at half length
+
+LVS found XRS1a to XRS4b at 99.54 um in the layout against 199.08 um in the schematic. Each
+200 k unit is two series resistors of 99.54 um, and the script had drawn each unit as two
+bars of 49.77 um. Every unit is now four bars.
+
+## rs_stage1 layout: metal3 inside the MIM keep-out
+
+Magic's capm.11 (1.34 um from the capacitor to other metal3) and KLayout's capm.2b_a (1.2 um
+from the bottom plate) flagged the bottom plate's own metal3 lead and the top plate's via3.
+Both plates now leave on metal4, the bottom plate from the generator's strap, and drop to
+metal3 1.5 um outside the plate.
