@@ -22,6 +22,14 @@ set rinj_n     4
 set rx_l       50
 set rx_n       8
 set rs_l       49.77
+set switch_l   0.15
+set bias_l     0.5
+set pload_l    1
+set cm_cap     7
+set miller_cap 29
+set fb_cap     15
+set sense_cap  {10 5}
+set vcm_cap    20
 
 # Wiring pitch (um): columns on metal3 run from each terminal to the channel, tracks on metal2
 set pitch      0.8
@@ -337,7 +345,8 @@ proc inverter {half name in out} {
 proc floorplan {} {
     global cursor
     foreach v {pair_w pair_l pair_nf casc_l tail_w tail_nf load_w driver_w out_l pload_w seg_l seg_n
-               switch_w switch_nf rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l} { global $v }
+               switch_w switch_nf rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l switch_l bias_l pload_l
+               cm_cap miller_cap fb_cap sense_cap vcm_cap} { global $v }
     set cursor(top) 0
     set cursor(bot) 0
 
@@ -362,21 +371,21 @@ proc floorplan {} {
     gap top 2
     gap bot 2
     foreach b {0 1 2 3} {
-        fet top swip$b n [dict get $switch_w $b] 0.15 [dict get $switch_nf $b] sip$b gs$b sp vss
-        fet bot swin$b n [dict get $switch_w $b] 0.15 [dict get $switch_nf $b] sin$b gs$b sn vss
+        fet top swip$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sip$b gs$b sp vss
+        fet bot swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
     }
-    fet top swfp n 1.8 0.15 4 sfp pdb sp vss
-    fet bot swfn n 1.8 0.15 4 sfn pdb sn vss
+    fet top swfp n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfp pdb sp vss
+    fet bot swfn n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfn pdb sn vss
 
     # Feedback capacitors beside the switches, so the summing nodes stay short
-    mim top cfp 15 15 outp sp
-    mim bot cfn 15 15 outn sn
+    mim top cfp $fb_cap $fb_cap outp sp
+    mim bot cfn $fb_cap $fb_cap outn sn
 
     # Tail source, split over both halves
     gap top 2
     gap bot 2
-    fet top mta p $tail_w 0.5 $tail_nf tail ib vdd vdd
-    fet bot mtb p $tail_w 0.5 $tail_nf tail ib vdd vdd
+    fet top mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
+    fet bot mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
     set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
     set cursor(bot) $cursor(top)
 
@@ -417,18 +426,18 @@ proc floorplan {} {
         [concat [chain x1 xa $rx_n rxa] [chain xa xm $rx_n rxb]]
     resistors bot rx2 sky130_fd_pr__res_high_po_0p35 $rx_l \
         [concat [chain x2 xb $rx_n rxc] [chain xb xm $rx_n rxd]]
-    mim top cx1 7 7 x1 xm
-    mim bot cx2 7 7 x2 xm
+    mim top cx1 $cm_cap $cm_cap x1 xm
+    mim bot cx2 $cm_cap $cm_cap x2 xm
 
     # Output stage
     fet top m5 n $driver_w $out_l 21 oan x1 vss vss
     fet bot m6 n $driver_w $out_l 21 oap x2 vss vss
-    fet top m8 p $pload_w 1 18 oan cmg vdd vdd
-    fet bot m7 p $pload_w 1 18 oap cmg vdd vdd
+    fet top m8 p $pload_w $pload_l 18 oan cmg vdd vdd
+    fet bot m7 p $pload_w $pload_l 18 oap cmg vdd vdd
 
     # Miller compensation
-    mim top cc1 29 29 x1 za
-    mim bot cc2 29 29 x2 zb
+    mim top cc1 $miller_cap $miller_cap x1 za
+    mim bot cc2 $miller_cap $miller_cap x2 zb
     resistors top rz1 sky130_fd_pr__res_high_po_1p41 2 {{za oan}}
     resistors bot rz2 sky130_fd_pr__res_high_po_1p41 2 {{zb oap}}
 
@@ -437,10 +446,10 @@ proc floorplan {} {
         [concat [chain outp cs 4 rs1] [chain cs csb 4 rs3]]
     resistors bot rs2 sky130_fd_pr__res_high_po_0p35 $rs_l \
         [concat [chain outn cs 4 rs2] [chain cs csb 4 rs4]]
-    mim top cs1 10 10 outp cs
-    mim bot cs2 10 10 outn cs
-    mim top cs3 5 5 cs vss
-    mim bot cs4 5 5 cs vss
+    mim top cs1 [lindex $sense_cap 0] [lindex $sense_cap 0] outp cs
+    mim bot cs2 [lindex $sense_cap 0] [lindex $sense_cap 0] outn cs
+    mim top cs3 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
+    mim bot cs4 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
     fet top msc n 5 0.5 2 csb pdb vss vss
 
     # CMFB amplifier
@@ -458,7 +467,7 @@ proc floorplan {} {
     resistors bot rv2 sky130_fd_pr__res_high_po_0p35 $rs_l \
         [concat [chain inn vcm 2 rv2] [chain vcm vcmb 2 rv4]]
     fet top msv n 5 0.5 2 vcmb pdb vss vss
-    mim bot cv 20 20 vcm vss
+    mim bot cv $vcm_cap $vcm_cap vcm vss
 
     # Bias and power-down
     fet top mpb p 4 0.5 2 ib ib vdd vdd
@@ -550,7 +559,7 @@ foreach port {vdd vss inp inn oap oan outp outn srvp srvn vcm g1_0 g1_1 g1_2 g1_
 }
 
 select top cell
-puts "rs_stage1 size [box width] x [box height] (internal units)"
+puts "rs_stage1 size [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 writeall force
 gds write rs_stage1.gds
 cd $root
