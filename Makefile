@@ -1,16 +1,17 @@
 # reckon-servo build: netlists from the xschem schematics, the sequencer compiled for
-# ngspice's d_cosim, and the project's own tests.
+# ngspice's d_cosim, stage 1's layout, and the project's own tests.
 
 CELLS     := rs_bias rs_stage1 rs_stage2 rs_servo
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 PYTHON    ?= python3
 CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
 
-.PHONY: all netlists seq test signoff crossings clean
+.PHONY: all netlists seq layout layout-png test signoff crossings clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 seq: build/rs_seq.vvp
@@ -42,3 +43,15 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# rs_stage1, drawn by one Magic script
+
+layout: build/layout/rs_stage1.mag
+
+build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
+	@test -s build/layout/rs_stage1.gds || { grep -i error build/layout.log; exit 1; }
+
+layout-png: build/layout/rs_stage1.gds
+	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png

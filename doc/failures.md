@@ -154,3 +154,24 @@ A 0.8 pF Miller capacitor (was 0.55 pF) and a 6.5 um lead capacitor (was 6 um) g
 73.8 deg over the three corners and the four crossings. Stage 1's new output common mode
 (20 mV higher) had cut stage 2's tail to 148 mV at ss_cold, so its pair grew from W 150 to
 175, which restores 156 mV.
+
+## rs_stage1 layout: every supply shorted to the substrate
+
+The first layout shorted vdd, vss, ib and a handful of signal nets together. The script took
+a generated device's own coordinates as if the instance sat at the origin, but gencell puts
+the cell's lower-left corner (its guard ring's centre line for a transistor) at the box, so
+every strap and via landed a few microns off its finger. The script now reads where the
+instance was placed from its selection box and shifts the parsed shapes by that offset.
+
+## rs_stage1 layout: CMFB divider at half length
+
+LVS found XRS1a to XRS4b at 99.54 um in the layout against 199.08 um in the schematic. Each
+200 k unit is two series resistors of 99.54 um, and the script had drawn each unit as two
+bars of 49.77 um. Every unit is now four bars.
+
+## rs_stage1 layout: metal3 inside the MIM keep-out
+
+Magic's capm.11 (1.34 um from the capacitor to other metal3) and KLayout's capm.2b_a (1.2 um
+from the bottom plate) flagged the bottom plate's own metal3 lead and the top plate's via3.
+Both plates now leave on metal4, the bottom plate from the generator's strap, and drop to
+metal3 1.5 um outside the plate.
