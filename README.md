@@ -33,10 +33,10 @@ leakage reduction" (section 2.2).
 
 | block | file | what it is |
 |---|---|---|
-| rs_bias | cells/rs_bias.spice, xschem/rs_bias.sch | mirror of the 10 uA reference into three 10 uA sinks, off in pd |
-| rs_stage1 | cells/rs_stage1.spice, xschem/rs_stage1.sch | OTA1, Rin1 array (0, 6, 12, 18 dB), Rf1, Rinj, vcm sense |
-| rs_stage2 | cells/rs_stage2.spice, xschem/rs_stage2.sch | OTA2, Rin2 (0 or 12 dB), Rf2 |
-| rs_servo | cells/rs_servo.spice, xschem/rs_servo.sch | OTA3, switched R string, C, reset of C in pd |
+| rs_bias | xschem/rs_bias.sch | mirror of the 10 uA reference into three 10 uA sinks, off in pd |
+| rs_stage1 | xschem/rs_stage1.sch, layout/rs_stage1.tcl | OTA1, Rin1 array (0, 6, 12, 18 dB), Rf1, Rinj, vcm sense |
+| rs_stage2 | xschem/rs_stage2.sch | OTA2, Rin2 (0 or 12 dB), Rf2 |
+| rs_servo | xschem/rs_servo.sch | OTA3, switched R string, C, reset of C in pd |
 | reckon_servo | spice/reckon_servo.spice | the analog top level with its wire loads |
 | rs_seq | rtl/rs_seq.sv | wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
 
@@ -46,10 +46,10 @@ RC-sensed CMFB that compares a quarter of the output sum with vcm (0.3 V) and dr
 output stage's PMOS loads. Outputs that rise above the common mode therefore turn those loads
 off, which is what keeps an amplifier whose outputs start at vdd from latching there.
 
-The leaf schematics in xschem/ are drawn by tools/spice2sch.tcl from the device lists in
-cells/, which carry the reason for each size beside the device; edit the device list and run
-`make`. doc/design_review.rst holds the review of the plan and doc/failures.md the failures
-met while building it.
+The leaf schematics in xschem/ are drawn in xschem, with the reason for each size written
+beside the device, and `make` netlists them. rs_stage1 is also drawn in Magic by
+layout/rs_stage1.tcl, and every bench simulates its extracted netlist. doc/design_review.rst
+holds the review of the plan and doc/failures.md the failures met while building it.
 
 ## Results
 
