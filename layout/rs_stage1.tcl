@@ -26,8 +26,9 @@ set switch_l   0.15
 set bias_l     0.5
 set pload_l    1
 set cm_cap     7
-set miller_cap 29
-set fb_cap     15
+set miller_cap 30
+set nulling_l  4
+set fb_cap     17
 set sense_cap  {10 5}
 set vcm_cap    20
 
@@ -346,7 +347,7 @@ proc floorplan {} {
     global cursor
     foreach v {pair_w pair_l pair_nf casc_l tail_w tail_nf load_w driver_w out_l pload_w seg_l seg_n
                switch_w switch_nf rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l switch_l bias_l pload_l
-               cm_cap miller_cap fb_cap sense_cap vcm_cap} { global $v }
+               cm_cap miller_cap nulling_l fb_cap sense_cap vcm_cap} { global $v }
     set cursor(top) 0
     set cursor(bot) 0
 
@@ -438,8 +439,8 @@ proc floorplan {} {
     # Miller compensation
     mim top cc1 $miller_cap $miller_cap x1 za
     mim bot cc2 $miller_cap $miller_cap x2 zb
-    resistors top rz1 sky130_fd_pr__res_high_po_1p41 2 {{za oan}}
-    resistors bot rz2 sky130_fd_pr__res_high_po_1p41 2 {{zb oap}}
+    resistors top rz1 sky130_fd_pr__res_high_po_1p41 $nulling_l {{za oan}}
+    resistors bot rz2 sky130_fd_pr__res_high_po_1p41 $nulling_l {{zb oap}}
 
     # CMFB sense divider
     resistors top rs1 sky130_fd_pr__res_high_po_0p35 $rs_l \

@@ -175,3 +175,14 @@ Magic's capm.11 (1.34 um from the capacitor to other metal3) and KLayout's capm.
 from the bottom plate) flagged the bottom plate's own metal3 lead and the top plate's via3.
 Both plates now leave on metal4, the bottom plate from the generator's strap, and drop to
 metal3 1.5 um outside the plate.
+
+## Stage 1's margin with its layout
+
+With stage 1 extracted, pm_stage1 fell from 65.7 to 58.2 deg at ff_hot and to 54.5 deg at ss,
+-40 C, 1.62 V with low R and C (loop_s1, signoff sim). The layout adds about 45 fF at each
+summing node and 130 fF at each x node. A 32 um Miller capacitor would have restored it, but
+the kit's MIM generator stops at 30 um, and the LVS check then read 900 um2 against the
+schematic's 1024. The Miller capacitor is now the largest single MIM (30 um), the lead
+capacitor 17 um (was 15) and the nulling resistor 1.5 k (L 4, was 2), which moves its zero
+below the output pole: 67.6 deg at ff_hot and 64 deg at the crossing, extracted, with the
+bandwidth at 3.5 MHz or more at the three corners.
