@@ -125,7 +125,8 @@ hand calculations, not simulations kept in the project.
      - serious
      - Larger Miller and lead capacitors; both stages hold at least 60 deg at every corner
        and crossing.
-     - loop_s1 and loop_s2 at every corner; the crossing runs (doc/crossings.md).
+     - loop_s1 and loop_s2 at every corner; the crossing runs (doc/crossings.md), 62.1 deg
+       least.
    * - 14
      - With only the en synchroniser clocked in power-down, the Liberty gives about 1.4 uA
        for the logic at ff, 85 C, over the plan's 0.8 uA.

@@ -53,71 +53,86 @@ holds the review of the plan and doc/failures.md the failures met while building
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem, with junction areas and the
-estimated wire loads of spice/reckon_servo.spice), in one run of `signoff run
-signoff/reckon_servo.toml` on 2026-12-20, which ended SIGNOFF OPEN: every row that the
-channel's transistors can show is met, and what is still open is listed in signoff/pending.
-Where a row prints several values (one per code, or per mode), the range is given. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C,
-low R and C). The last two rows are the project's own (see doc/design_review.rst, row 11);
-noise and hd3 are stretch rows, printed and gating nothing.
+Stage 1 is simulated from its extracted layout (Magic, wiring capacitance) in every bench;
+rs_bias, rs_stage2 and rs_servo are simulated from their schematic netlists, with junction
+areas and the estimated wire loads of spice/reckon_servo.spice. Every figure below comes from
+one run of `signoff run signoff/reckon_servo.toml` on 2026-12-20, which ended SIGNOFF OPEN:
+every transistor row is met at every corner, and what is still open is listed in
+signoff/pending. Where a row prints several values (one per code, or per mode), the range is
+given; the offset is the mean less and plus three sigma of 30 samples. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
+and C). The last two rows are the project's own (see doc/design_review.rst, row 11); noise
+and hd3 are stretch rows, printed and gating nothing.
 
 | row | limit | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain | -0.5 to 0.5 | dB | -0.07882 to -0.03205 | -0.01502 to -0.004984 | -0.1942 to -0.06298 |
-| bandwidth | >= 2.5 | MHz | 5.367 | 5.43 | 5.268 |
-| hp_corner | 10 to 22 | kHz | 14.99 to 15.08 | 12.36 to 12.82 | 18.31 to 18.57 |
-| wake | <= 4 | us | 1.521 | 2.021 | 1.275 |
-| offset | -20 to 20, mean +- 3 sigma of 30 samples | mV | -7.908 to 8.175 | -7.556 to 7.616 | -8.067 to 8.832 |
-| i_active | <= 1.5 (tt) | mA | 0.9495 |  |  |
-| i_powerdown | <= 2 (85 C) | uA | 0.00023 | 0.00017 | 0.00041 |
-| pm_stage1 | >= 55 | deg | 67.02 | 66.57 | 67.08 |
-| pm_stage1_cm | >= 45 | deg | 108.5 | 107.7 | 112.6 |
-| pm_stage2 | >= 55 | deg | 60.43 | 64.38 | 56.99 |
-| pm_stage2_cm | >= 45 | deg | 82.56 | 82.51 | 82.64 |
-| pm_servo_acq | >= 45 | deg | 80.74 to 84.97 | 82.59 to 85.64 | 78.39 to 84.05 |
-| pm_servo_rx | >= 45 | deg | 89.61 to 89.93 | 89.63 to 89.92 | 89.57 to 89.97 |
-| pm_integrator | >= 45 | deg | 74.4 to 78.88 | 75.49 to 78.88 | 73.42 to 79.31 |
-| pm_integrator_cm | >= 45 | deg | 92.82 to 100.8 | 91.8 to 98.46 | 95.35 to 103.7 |
-| function_tt | -0.5 to 0.5 (tt) | dB | -0.086 |  |  |
-| function | -0.5 to 0.5 | dB | -0.086 | -0.0269 | -0.1928 |
-| noise | <= 25 (stretch) | nV/rtHz | 36.53 | 29.22 | 43.91 |
-| hd3 | <= -50 (stretch) | dBc | -91.37 | -95.45 | -86.39 |
-| wake_code0 | <= 4 (own row) | us | 0.6457 | 1.496 | 0.6 |
-| start_outputs_high | <= 4 (own row) | us | 0.8219 | 1.834 | 0.5251 |
+| gain | -0.5 to 0.5 | dB | -0.06283 to -0.01879 | -0.006431 to 0.008715 | -0.1955 to -0.05729 |
+| bandwidth | >= 2.5 | MHz | 3.609 | 3.499 | 3.722 |
+| hp_corner | 10 to 22 | kHz | 14.99 to 15.08 | 12.38 to 12.85 | 18.27 to 18.57 |
+| wake | <= 4 | us | 1.703 | 1.958 | 1.453 |
+| offset | -20 to 20 | mV | -7.121 to 7.877 | -7.020 to 7.475 | -7.045 to 8.372 |
+| i_active | <= 1.5 (tt) | mA | 1.026 |  |  |
+| i_powerdown | <= 2 (85 C) | uA | 0.001554 | 0.001188 | 0.00222 |
+| pm_stage1 | >= 55 | deg | 72.25 | 76.86 | 67.64 |
+| pm_stage1_cm | >= 45 | deg | 86.64 | 82.26 | 78.98 |
+| pm_stage2 | >= 55 | deg | 68.64 | 72.21 | 65.81 |
+| pm_stage2_cm | >= 45 | deg | 87.53 | 88.14 | 86.74 |
+| pm_servo_acq | >= 45 | deg | 77.25 to 82.5 | 79.47 to 83.27 | 74.6 to 81.43 |
+| pm_servo_rx | >= 45 | deg | 89.5 to 89.86 | 89.53 to 89.85 | 89.46 to 89.89 |
+| pm_integrator | >= 45 | deg | 69.09 to 73.99 | 69.16 to 73.14 | 68.99 to 75.25 |
+| pm_integrator_cm | >= 45 | deg | 90.9 to 100.7 | 89.81 to 97.92 | 94.13 to 104.9 |
+| function_tt | -0.5 to 0.5 (tt) | dB | -0.1022 |  |  |
+| function | -0.5 to 0.5 | dB | -0.1022 | -0.0474 | -0.2215 |
+| noise | <= 25 (stretch) | nV/rtHz | 19.32 | 16.15 | 22.52 |
+| hd3 | <= -50 (stretch) | dBc | -91.79 | -96.16 | -86.71 |
+| wake_code0 | <= 4 (own row) | us | 0.7962 | 1.078 | 0.8256 |
+| start_outputs_high | <= 4 (own row) | us | 0.5165 | 1.311 | 0.1926 |
 
+The power-down figure is the current from vdd (0.26 to 0.50 nA) and from the input source
+(0.93 to 1.72 nA) together, at 85 C; the logic is not in it yet. The wake runs start from the
+power-down operating point and take the final value from a second channel held in receive.
 The loop benches also print each amplifier's loaded gain at 1 kHz and its tail's Vsd, which
 the gain and headroom budgets use:
 
 | amplifier | a0_db tt | a0_db ss_cold | a0_db ff_hot | tail Vsd at ss_cold |
 |---|---|---|---|---|
-| OTA1 (stage 1, code 0, receive) | 63.8 dB | 67.4 dB | 58.7 dB | 160 mV |
+| OTA1 (stage 1, code 0, receive, extracted) | 64.4 dB | 69.1 dB | 57.9 dB | 153 mV |
 | OTA2 (stage 2, code 0, receive) | 66.7 dB | 70.6 dB | 62.6 dB | 156 mV |
-| OTA3 (integrator, acquisition, code 0) | 62.6 dB | 66.0 dB | 57.8 dB | 163 mV |
+| OTA3 (integrator, acquisition, code 0) | 62.6 dB | 66.0 dB | 57.8 dB | 162 mV |
+
+At ss_cold and 30 dB the integrator's pair is starved for a while after the wake (the wake
+bench prints OTA3's least tail Vsd after the bias is up: -1 mV at ss_cold, 532 mV at tt); the
+cause is in doc/failures.md and the wake row keeps 2 us of margin.
+
+rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS in the
+same session: zero DRC errors in KLayout's and Magic's rules, an LVS match in netgen, the
+extraction, and stage1_gain on the extracted cell at the three corners (-0.21 dB worst, at
+ff_hot), with the planted layout fault caught. The layout is 681 x 182 um:
+
+![rs_stage1 layout](doc/img/rs_stage1_layout.png)
+
+The crossings of the ranges are recorded in doc/crossings.md (`make crossings`, outside CI).
 
 Not yet shown: the sequencer's own bench, reset test and flow, the real-number model and its
-agreement with the transistors, the drawn rs_stage1, and rs_seq's share of the power-down
-current. The noise stretch row is missed (29 to 44 nV/rtHz against 25). A .noise run of the same
-schematic at tt with ngspice's per-device contributions, outside CI, puts about 80 % of the
-output noise power at 1 MHz in stage 1's first-stage NMOS loads (M3/M4, thermal and 1/f), so
-they are the lever for a later pass.
+agreement with the transistors, and rs_seq's share of the power-down current.
 
 Each run is one thread. In the run above, on 8 cores with the other runs beside it, each wake
-transient took 25 to 27 s, each func transient 42 to 44 s and each AC bench 3 to 9 s (from the
-run folders' file times); the whole sign-off took 98 s.
-
+transient took 244 to 254 s (it simulates two channels), each func transient 103 to 125 s,
+latch0 9 to 15 s and each AC bench 13 to 133 s (from the run folders' file times); the whole
+sign-off took 8 min 31 s. The layout build takes about 7 s, and the rs_stage1 sign-off with
+DRC, LVS, extraction, its row and its fault 31 s.
 
 ## Running it
 
-A fresh clone needs ngspice 45, xschem, Icarus Verilog, Tcl, Python 3 with NumPy and pytest,
-the sky130A kit in `$PDK_ROOT`, and the sign-off command `signoff`. The main job, the whole
+A fresh clone needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Tcl, Python 3
+with NumPy and pytest, the sky130A kit in `$PDK_ROOT`, and the sign-off command `signoff`. The main job, the whole
 channel woken by rs_seq at 30 dB with a 30 mV input offset and a 500 kHz tone at the typical
 corner:
 
     make all && signoff sim signoff/reckon_servo.toml func --corner tt
 
-The project's tests (the committed schematics against their device lists, and the known-answer
-tests of the measurements that the project writes), which CI runs after the sign-off:
+The project's tests (the known-answer tests of the measurements that the project writes),
+which CI runs after the sign-off:
 
     make test
 
@@ -126,7 +141,8 @@ tests of the measurements that the project writes), which CI runs after the sign
 `signoff` is the tool that the project's sign-off needs: `signoff run signoff/reckon_servo.toml`
 builds nothing, simulates every bench at the three corners of the specification (and 30
 fixed-seed mismatch samples for the offset), plants the faults in tests/faults/ and judges
-every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+every row. `signoff run signoff/rs_stage1.toml` checks the drawn stage 1 (DRC, LVS,
+extraction) and its own gain row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending with its reason; CI prints that
 list. `.ci/run` installs what the project uses, builds everything, runs `signoff run` on each
 configuration in signoff/, prints signoff/pending and then runs `make test`.
