@@ -157,11 +157,12 @@ hand calculations, not simulations kept in the project.
    * - 18
      - At ss_cold and 30 dB the wake showed a second excursion before it settled.
      - moderate
-     - Explained, not removed: OTA3's outputs both fall to ground after the wake, because
-       its load gates recover through a 1 M sense, and the integrating capacitors keep a
-       common-mode charge that starves OTA3's pair until about 3 us. A larger MIM across the
-       sense helps the 0 dB wake; a held reset and wider PMOS loads did not help. The wake
-       row keeps 2.1 us of margin (doc/failures.md).
+     - Explained, not removed. Each OTA's output common mode swings from rail to rail while
+       its bias comes up, because its load gates are held at vss in power-down. The
+       integrator follows stage 2, both its outputs fall to ground, and its capacitors keep
+       a common-mode charge that starves OTA3's pair until about 3 us. A reset held long
+       enough to cover stage 2 would cost more wake time than the excursion does; the wake
+       row keeps 2 us of margin (doc/failures.md).
      - wake at ss_cold; tail3_vsd_min_mv.
    * - 19
      - The plan read as resetting only pd, acq and ready, and a code change in power-down

@@ -129,22 +129,32 @@ power-down, and the bench adds the current from the input source: 1.0 to 2.0 nA 
 ## The integrator's common mode after a wake at ss_cold
 
 With the dividers open the channel's nodes float in power-down, so the wake runs now start
-from the power-down operating point. At ss_cold and 30 dB the servo's outputs both fall to
-ground some 0.4 us after the enable edge and stay there for about 0.3 us, while the output
-sits near 1 V differential. OTA3's first-stage loads take their gate through a 1 M
-common-mode sense that is held at vss in power-down, so after the wake the x nodes run high
-and the output drivers sink more than the PMOS loads can source, even with the CMFB fully on.
-The integrating capacitors then hold a common-mode charge (sump 0.68 V, srvp 0.36 V at 2.4 us),
-which leaves OTA3's tail only 80 mV until about 3 us. The wake row is met (1.87 us), and the
-excursion is explained but not removed. What was tried:
+from the power-down operating point. At ss_cold and 30 dB every OTA swings its output common
+mode from rail to rail while its bias comes up: in power-down the first-stage loads' gates
+are held at vss, so after the wake the PMOS loads start first (stage 2's outputs near 1.5 V at
+1.3 us) and the drivers then pull the outputs down (near 0.1 V at 1.5 us) until the loads'
+gates recover through their resistive sense. The servo integrator follows stage 2 through R
+and then through its own drivers: both of its outputs fall to ground for about 0.3 us, with
+its summing nodes pulled down through C, and its CMFB cannot lift them, because a
+differential-pair CMFB can only give its loads twice their nominal current. The integrating
+capacitors are left holding a common-mode charge (sump 0.68 V, srvp 0.36 V at 2.4 us) that
+bleeds away through R (63 k at 30 dB, so four times slower than at 0 dB) while OTA3's tail has
+only 80 mV. The output meanwhile sits near 1 V differential, which is the second excursion.
+The wake row is met (1.96 us with stage 1 extracted), and the excursion is explained but not
+removed. What was tried:
 
-- A 0.8 pF MIM on each half of the sense (was 0.2 pF) lets the load gates follow x. It cut the
-  0 dB wake at ss_cold from 1.40 to 0.83 us and is kept; the 30 dB wake did not move.
+- A 0.8 pF MIM on each half of OTA3's load sense (was 0.2 pF) lets the load gates follow x.
+  It cut the 0 dB wake at ss_cold from 1.40 to 0.83 us and is kept; the 30 dB wake did not move.
 - Holding the reset of C for about 0.35 us past the fall of pd (a slow inverter on a 1 pF
-  MIM) changed nothing: the collapse comes after the release, from the drivers. Its first
-  cut, with a W/L 0.42/20 device, also stopped the power-down operating point converging at
-  ss_cold (a singular drain node at the bin edge of L = 20). Removed.
-- PMOS loads and their CMFB diode twice as wide, for more pull-up range: no change. Removed.
+  MIM) changed nothing, because stage 2's swing lasts until about 1.8 us. Its first cut, with
+  a W/L 0.42/20 device, also stopped the power-down operating point converging at ss_cold (a
+  singular drain node at the bin edge of L = 20). A hold long enough to cover stage 2 would
+  start acquisition about 0.8 us late, which costs more wake time than the excursion does.
+  Removed.
+- PMOS loads and their CMFB diode twice as wide: no change, because the CMFB's range is set
+  by its tail, not by the mirror. Removed.
+- OTA3's load sense at half its resistance (2 x 250 k a side): no change to the wake
+  (1.98 us), 2.4 to 2.9 dB less loaded gain. Not kept.
 
 ## Stage 2's margin at the crossings
 
@@ -182,7 +192,7 @@ With stage 1 extracted, pm_stage1 fell from 65.7 to 58.2 deg at ff_hot and to 54
 -40 C, 1.62 V with low R and C (loop_s1, signoff sim). The layout adds about 45 fF at each
 summing node and 130 fF at each x node. A 32 um Miller capacitor would have restored it, but
 the kit's MIM generator stops at 30 um, and the LVS check then read 900 um2 against the
-schematic's 1024. The Miller capacitor is now the largest single MIM (30 um), the lead
+schematic's 1024. The Miller capacitor is now the largest single MIM (30 um), the Rf1 lead
 capacitor 17 um (was 15) and the nulling resistor 1.5 k (L 4, was 2), which moves its zero
 below the output pole: 67.6 deg at ff_hot and 64 deg at the crossing, extracted, with the
 bandwidth at 3.5 MHz or more at the three corners.
