@@ -39,7 +39,9 @@ Every row that these benches print is met at every crossing:
 | pm_integrator_cm (deg) | >= 45 | 89.3 to 98.2 | 96.5 to 107.4 | 89.5 to 99.2 | 93.4 to 102.6 |
 | start_outputs_high (us) | <= 4 | 1.14 | 0.36 | 0.98 | 0.25 |
 
-Both stages keep at least 62 deg of differential margin at every crossing. The thinnest
+Both stages keep at least 62 deg of differential margin at every crossing. ss_cold_lowrc is
+where both stages' margins were first missed (doc/failures.md), so it is now also a corner of
+signoff/reckon_servo.toml, and every row of the channel is held there in CI. The thinnest
 figures are the bandwidth at ff_hot_highrc (2.65 MHz, where the high R and C slow both
 stages' feedback networks) and the receive corner at ss_cold_lowrc (21.7 kHz, where low R and
 C raise fc), and both are inside their limits. The figures of the first circuit that led to
