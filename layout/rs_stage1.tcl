@@ -106,6 +106,44 @@ proc extent {rects} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# Generate a device with the lower-left corner of its drawn shapes at x y; return the shapes
+# shifted to the layout's coordinates
+proc put {name gen x y args} {
+    select clear
+    box -2000um -2000um -2000um -2000um
+    magic::gencell sky130::$gen $name {*}$args
+    set shapes [geometry [instance list celldef $name]]
+    set all {}
+    dict for {layer rects} $shapes {
+        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    }
+    lassign [extent $all] x0 y0
+    select cell $name
+    lassign [box values] sx0 sy0
+    set move_x [expr {$x - $sx0 / 200.0}]
+    set move_y [expr {$y - $sy0 / 200.0}]
+    if {$move_x >= 0} { move e [q $move_x]um } else { move w [q [expr {-$move_x}]]um }
+    if {$move_y >= 0} { move n [q $move_y]um } else { move s [q [expr {-$move_y}]]um }
+    set moved [dict create]
+    dict for {layer rects} $shapes {
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend moved $layer [list [expr {$a - $x0 + $x}] [expr {$b - $y0 + $y}] \
+                [expr {$c - $x0 + $x}] [expr {$d - $y0 + $y}]]
+        }
+    }
+    return $moved
+}
+
+# Drawn extent of a device's shapes
+proc outline {shapes} {
+    set all {}
+    dict for {layer rects} $shapes {
+        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    }
+    return [extent $all]
+}
+
 # Generate a device, place its footprint at the cursor against the channel, return its shapes
 # shifted to the layout's coordinates
 proc place {half name gen args} {
@@ -141,6 +179,109 @@ proc place {half name gen args} {
         }
     }
     return $moved
+}
+
+# Input pair as a common-centroid quad in one n-well at tail: near row ABBA, far row BAAB,
+# a dummy at each end. Every column of pieces carries five metal3 lines (tail, the two drains,
+# the two gates) across both rows to the channel; the ring is the kit's n-well guard ring.
+proc quad {half} {
+    global dry cursor base pair_w pair_l pair_nf
+    if {$dry} { foreach net {tail y1 y2 sp sn} { use $half $net }; return }
+    set nets {A {y1 sp} B {y2 sn} D {tail tail}}
+    set rows {{D A B B A D} {D B A A B D}}
+    set ring 1.2
+    set space 0.6
+    set row_space 1.4
+    set x0 [expr {$cursor($half) + 1.0 + $ring}]
+    set lines {}
+    set row_y [expr {$base($half) + 1.0 + $ring}]
+    set k 0
+    foreach row $rows {
+        set x $x0
+        set column 0
+        set top 0
+        foreach piece $row {
+            set nf [expr {$piece eq "D" ? 2 : $pair_nf}]
+            set shapes [put pair$k sky130_fd_pr__pfet_01v8 $x $row_y w $pair_w l $pair_l nf $nf \
+                guard 0 topc 1 botc 1 viagt 100 viagb 100 viagl 0 viagr 0]
+            incr k
+            lassign [outline $shapes] px0 py0 px1 py1
+            set cx [expr {($px0 + $px1) / 2.0}]
+            lassign [dict get $nets $piece] d g
+            set line_x [dict create tail $cx]
+            if {$piece ne "D"} {
+                foreach net {tail y1 sp y2 sn} offset {-1.6 -0.8 0 0.8 1.6} {
+                    dict set line_x $net [expr {$cx + $offset}]
+                }
+            }
+
+            # Source and drain straps
+            set contacts [lsort -real -index 0 [dict get $shapes pdiffc]]
+            lassign [lindex $contacts 0] cx0 cy0 cx1 cy1
+            set mid [expr {($cy0 + $cy1) / 2.0}]
+            set ys [expr {$mid + ($cy1 - $cy0) / 4.0}]
+            set yd [expr {$mid - ($cy1 - $cy0) / 4.0}]
+            set i 0
+            set sx {}
+            set dx {}
+            foreach c $contacts {
+                set xc [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}]
+                if {$i % 2 == 0} { via1 $xc $ys; lappend sx $xc } else { via1 $xc $yd; lappend dx $xc }
+                incr i
+            }
+            rect metal2 [expr {[lindex $sx 0] - 0.16}] [expr {$ys - 0.2}] [expr {[lindex $sx end] + 0.16}] [expr {$ys + 0.2}]
+            rect metal2 [expr {[lindex $dx 0] - 0.16}] [expr {$yd - 0.2}] [expr {[lindex $dx end] + 0.16}] [expr {$yd + 0.2}]
+            set vias [list [list tail $ys] [list $d $yd]]
+
+            # Gate straps above and below the fingers
+            set upper {}
+            set lower {}
+            foreach p [dict get $shapes polycont] {
+                if {[lindex $p 1] > $mid} { lappend upper $p } else { lappend lower $p }
+            }
+            foreach group [list $upper $lower] {
+                lassign [extent $group] gx0 gy0 gx1 gy1
+                set gy [expr {($gy0 + $gy1) / 2.0}]
+                set xg [dict get $line_x $g]
+                rect metal1 [expr {min($gx0 - 0.06, $xg - 0.16)}] [expr {$gy0 - 0.03}] \
+                    [expr {max($gx1 + 0.06, $xg + 0.16)}] [expr {$gy1 + 0.03}]
+                lappend vias [list $g $gy]
+            }
+            foreach v $vias {
+                lassign $v net y
+                set xl [dict get $line_x $net]
+                if {$net ne "tail" || $piece eq "D" || $y == $ys} {
+                    if {$y != $ys && $y != $yd} { via1 $xl $y }
+                    via2 $xl $y
+                }
+                dict set lines $xl,$net [list $xl $net [expr {max($y, [expr {[dict exists $lines $xl,$net] ? [lindex [dict get $lines $xl,$net] 2] : -1e9}])}]]
+            }
+            set x [expr {$px1 + $space}]
+            set top [expr {max($top, $py1)}]
+        }
+        set x1 [expr {$x - $space}]
+        set row_y [expr {$top + $row_space}]
+    }
+    set y1 [expr {$row_y - $row_space}]
+
+    # Guard ring and well, tied to tail where the tail lines cross the ring
+    set r0 [expr {$x0 - $ring}]
+    set r1 [expr {$x1 + $ring}]
+    set ry0 [expr {$base($half) + 1.0}]
+    set ry1 [expr {$y1 + $ring}]
+    box [q $r0]um [q $ry0]um [q $r1]um [q $ry1]um
+    sky130::nwell_draw
+    dict for {key line} $lines {
+        lassign $line xl net y
+        if {$net eq "tail"} {
+            pad locali $xl $ry0 0.165
+            pad viali $xl $ry0 0.085
+            via1 $xl $ry0
+            via2 $xl $ry0
+        }
+        column $half $net $xl $y
+    }
+    set cursor($half) [expr {$r1 + 1.0}]
 }
 
 # MOS device: source and drain fingers strapped on metal2, gates on metal1, body through the
@@ -390,29 +531,10 @@ proc floorplan {} {
     set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
     set cursor(bot) $cursor(top)
 
-    # Input pair, ABBA above and BAAB below
-    fet top pd1 p $pair_w $pair_l 2 tail tail tail tail
-    fet bot pd2 p $pair_w $pair_l 2 tail tail tail tail
-    foreach u {a b c d} {
-        set side_top [expr {$u eq "a" || $u eq "d" ? 1 : 2}]
-        set side_bot [expr {3 - $side_top}]
-        fet top m${side_top}$u p $pair_w $pair_l $pair_nf y$side_top s[expr {$side_top == 1 ? "p" : "n"}] tail tail
-        fet bot m${side_bot}$u p $pair_w $pair_l $pair_nf y$side_bot s[expr {$side_bot == 1 ? "p" : "n"}] tail tail
-    }
-    fet top pd3 p $pair_w $pair_l 2 tail tail tail tail
-    fet bot pd4 p $pair_w $pair_l 2 tail tail tail tail
-
-    # Cascodes, the same pattern
-    fet top cd1 p $pair_w $casc_l 2 vdd vdd vdd vdd
-    fet bot cd2 p $pair_w $casc_l 2 vdd vdd vdd vdd
-    foreach u {a b c d} {
-        set side_top [expr {$u eq "a" || $u eq "d" ? 1 : 2}]
-        set side_bot [expr {3 - $side_top}]
-        fet top m${side_top}c$u p $pair_w $casc_l $pair_nf x$side_top vcm y$side_top y$side_top
-        fet bot m${side_bot}c$u p $pair_w $casc_l $pair_nf x$side_bot vcm y$side_bot y$side_bot
-    }
-    fet top cd3 p $pair_w $casc_l 2 vdd vdd vdd vdd
-    fet bot cd4 p $pair_w $casc_l 2 vdd vdd vdd vdd
+    # Input pair above, cascodes below in a well each
+    quad top
+    fet bot m1c p $pair_w $casc_l 80 x1 vcm y1 y1
+    fet bot m2c p $pair_w $casc_l 80 x2 vcm y2 y2
     set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
     set cursor(bot) $cursor(top)
 

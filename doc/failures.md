@@ -186,3 +186,9 @@ schematic's 1024. The Miller capacitor is now the largest single MIM (30 um), th
 capacitor 17 um (was 15) and the nulling resistor 1.5 k (L 4, was 2), which moves its zero
 below the output pole: 67.6 deg at ff_hot and 64 deg at the crossing, extracted, with the
 bandwidth at 3.5 MHz or more at the three corners.
+
+## rs_stage1 layout: metal2 notches at the quad's straps
+
+The first common-centroid quad failed met2.2 (Magic) and m2.2 (KLayout) 48 and 16 times. Its
+source and drain straps were 0.30 um wide and the via2 pads on them 0.40 um, which leaves a
+0.05 um notch at each pad. The straps in the quad are now as wide as the via2 pads.
