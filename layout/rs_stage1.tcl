@@ -19,9 +19,9 @@ set rf_l       9.52
 set rf_n       8
 set rinj_l     42.214
 set rinj_n     4
-set rx_l       50
-set rx_n       8
-set rs_l       49.77
+set rx_l       25
+set rx_n       16
+set rs_l       24.885
 set switch_l   0.15
 set bias_l     0.5
 set pload_l    1
@@ -36,6 +36,7 @@ set vcm_cap    20
 set pitch      0.8
 set row_gap    2.0
 set bar_gap    0.48
+set strip_gap  3.0
 
 set root [pwd]
 file mkdir build/layout
@@ -66,17 +67,53 @@ proc via3 {x y} { pad metal3 $x $y 0.2; pad metal4 $x $y 0.2; pad via3 $x $y 0.1
 proc global_net {net} { return [expr {[string index $net 0] ne "."}] }
 
 proc use {half net} {
-    global nets
-    if {[global_net $net] && [lsearch -exact $nets($half) $net] < 0} { lappend nets($half) $net }
+    global nets strip
+    if {![info exists nets($strip,$half)]} { set nets($strip,$half) {} }
+    if {[global_net $net] && [lsearch -exact $nets($strip,$half) $net] < 0} { lappend nets($strip,$half) $net }
 }
 
 proc column {half net x y} {
-    global columns dry
+    global columns dry strip
     if {$dry} { use $half $net; return }
-    lappend columns [list $half $net $x $y]
+    lappend columns [list $strip $half $net $x $y]
 }
 
 proc gap {half d} { global cursor; set cursor($half) [expr {$cursor($half) + $d}] }
+
+proc align {} {
+    global cursor
+    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
+    set cursor(bot) $cursor(top)
+}
+
+# Start a strip: a row each side of its own channel
+proc strip {k} {
+    global strip cursor base bases
+    set strip $k
+    set cursor(top) 0
+    set cursor(bot) 0
+    lassign [dict get $bases $k] base(bot) base(top)
+}
+
+# Heights of each strip's rows, recorded from the shapes placed
+proc seen {shapes} {
+    global strip low high
+    lassign [outline $shapes] x0 y0 x1 y1
+    set low($strip) [expr {min($low($strip), $y0)}]
+    set high($strip) [expr {max($high($strip), $y1)}]
+}
+
+# Risers across the channel for the nets listed, in a gap kept in both rows
+proc slot {nets} {
+    global dry strip slots cursor pitch
+    align
+    foreach net $nets {
+        gap top $pitch
+        if {!$dry} { dict set slots $strip,$net $cursor(top) }
+    }
+    gap top $pitch
+    align
+}
 
 # Rectangles of a generated cell, by layer, in um
 proc geometry {cell} {
@@ -132,6 +169,7 @@ proc put {name gen x y args} {
                 [expr {$c - $x0 + $x}] [expr {$d - $y0 + $y}]]
         }
     }
+    seen $moved
     return $moved
 }
 
@@ -178,6 +216,7 @@ proc place {half name gen args} {
                 [expr {$c + $dx}] [expr {$d + $dy}]]
         }
     }
+    seen $moved
     return $moved
 }
 
@@ -281,6 +320,7 @@ proc quad {half} {
         }
         column $half $net $xl $y
     }
+    seen [dict create ring [list [list $r0 $ry0 $r1 [expr {$ry1 + 0.5}]]]]
     set cursor($half) [expr {$r1 + 1.0}]
 }
 
@@ -483,14 +523,16 @@ proc inverter {half name in out} {
     fet $half ${name}p p 0.84 0.5 1 $out $in vdd vdd
 }
 
-# Floorplan: the p half above the channel, the n half mirrored below it
+# Floorplan: three strips, each with the p half above its channel and the n half mirrored
+# below it
 proc floorplan {} {
     global cursor
     foreach v {pair_w pair_l pair_nf casc_l tail_w tail_nf load_w driver_w out_l pload_w seg_l seg_n
                switch_w switch_nf rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l switch_l bias_l pload_l
                cm_cap miller_cap nulling_l fb_cap sense_cap vcm_cap} { global $v }
-    set cursor(top) 0
-    set cursor(bot) 0
+
+    # Input strip
+    strip 1
 
     # Rin1 and Rf1, one interdigitated array with a dummy at each end
     resistors top rdum1 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
@@ -503,15 +545,8 @@ proc floorplan {} {
         [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
     resistors top rdum2 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
 
-    # Rinj, interdigitated the same way
-    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
-    resistors bot rinj sky130_fd_pr__res_high_po_1p41 $rinj_l \
-        [interleave [chain srvp sp $rinj_n rjp] [chain srvn sn $rinj_n rjn]]
-    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
-
     # Switches at the summing nodes
-    gap top 2
-    gap bot 2
+    gap top 1
     foreach b {0 1 2 3} {
         fet top swip$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sip$b gs$b sp vss
         fet bot swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
@@ -519,28 +554,31 @@ proc floorplan {} {
     fet top swfp n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfp pdb sp vss
     fet bot swfn n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfn pdb sn vss
 
-    # Feedback capacitors beside the switches, so the summing nodes stay short
+    # Rinj, interdigitated the same way
+    gap bot 1
+    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
+    resistors bot rinj sky130_fd_pr__res_high_po_1p41 $rinj_l \
+        [interleave [chain srvp sp $rinj_n rjp] [chain srvn sn $rinj_n rjn]]
+    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
+
+    # Feedback capacitors
     mim top cfp $fb_cap $fb_cap outp sp
     mim bot cfn $fb_cap $fb_cap outn sn
 
-    # Tail source, split over both halves
-    gap top 2
-    gap bot 2
-    fet top mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
-    fet bot mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
-    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
-    set cursor(bot) $cursor(top)
+    # Summing nodes and pair drains cross here
+    slot {sp sn y1 y2}
 
-    # Input pair above, cascodes below in a well each
+    # Input pair above; tail source and cascodes below
     quad top
+    fet bot mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
+    fet bot mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
     fet bot m1c p $pair_w $casc_l 80 x1 vcm y1 y1
     fet bot m2c p $pair_w $casc_l 80 x2 vcm y2 y2
-    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
-    set cursor(bot) $cursor(top)
+
+    # Load and output strip
+    strip 2
 
     # First-stage loads with their CM resistors and capacitors
-    gap top 1
-    gap bot 1
     fet top m3 n $load_w $out_l 9 x1 xm vss vss
     fet bot m4 n $load_w $out_l 9 x2 xm vss vss
     gap top 1
@@ -564,11 +602,14 @@ proc floorplan {} {
     resistors top rz1 sky130_fd_pr__res_high_po_1p41 $nulling_l {{za oan}}
     resistors bot rz2 sky130_fd_pr__res_high_po_1p41 $nulling_l {{zb oap}}
 
+    # Common-mode strip
+    strip 3
+
     # CMFB sense divider
     resistors top rs1 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain outp cs 4 rs1] [chain cs csb 4 rs3]]
+        [concat [chain outp cs 8 rs1] [chain cs csb 8 rs3]]
     resistors bot rs2 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain outn cs 4 rs2] [chain cs csb 4 rs4]]
+        [concat [chain outn cs 8 rs2] [chain cs csb 8 rs4]]
     mim top cs1 [lindex $sense_cap 0] [lindex $sense_cap 0] outp cs
     mim bot cs2 [lindex $sense_cap 0] [lindex $sense_cap 0] outn cs
     mim top cs3 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
@@ -586,9 +627,9 @@ proc floorplan {} {
 
     # Input common-mode sense
     resistors top rv1 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain inp vcm 2 rv1] [chain vcm vcmb 2 rv3]]
+        [concat [chain inp vcm 4 rv1] [chain vcm vcmb 4 rv3]]
     resistors bot rv2 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain inn vcm 2 rv2] [chain vcm vcmb 2 rv4]]
+        [concat [chain inn vcm 4 rv2] [chain vcm vcmb 4 rv4]]
     fet top msv n 5 0.5 2 vcmb pdb vss vss
     mim bot cv $vcm_cap $vcm_cap vcm vss
 
@@ -612,53 +653,97 @@ proc floorplan {} {
     inverter bot g13b g13b gs3
 }
 
-# A dry pass lists the nets of each half, which sizes the channel
-set nets(top) {vss vdd}
-set nets(bot) {vss vdd}
+set strips {1 2 3}
+set bases [dict create]
+foreach k $strips { dict set bases $k {0 0} }
 set columns {}
-set base(top) 0
-set base(bot) 0
+set slots [dict create]
+
+# A dry pass lists the nets of each half, which sizes each channel
 set dry 1
 floorplan
 
-set track_y [dict create]
-set y [expr {-$row_gap}]
-foreach net $nets(top) {
-    dict set track_y top,$net $y
-    set y [expr {$y - $pitch}]
-}
-set y [expr {$y - $pitch}]
-foreach net $nets(bot) {
-    dict set track_y bot,$net $y
-    set y [expr {$y - $pitch}]
-}
-set base(bot) [expr {$y + $pitch - $row_gap}]
-
+# A first placement in a scratch cell measures each strip's rows
 set dry 0
+foreach k $strips { set low($k) 0; set high($k) 0 }
+load rs_scratch
+floorplan
+load rs_stage1
+cellname delete rs_scratch
+set columns {}
+set slots [dict create]
+
+# Strips stacked from the bottom, the first at the top
+set track_y [dict create]
+set y 0
+foreach k [lreverse $strips] {
+    foreach half {top bot} { if {![info exists nets($k,$half)]} { set nets($k,$half) {} } }
+    set bottom [expr {$y - $low($k)}]
+    set top [expr {$bottom + 2 * $row_gap + $pitch * ([llength $nets($k,top)] + [llength $nets($k,bot)])}]
+    dict set bases $k [list $bottom $top]
+    set t [expr {$top - $row_gap}]
+    foreach half {top bot} {
+        foreach net $nets($k,$half) {
+            dict set track_y $k,$half,$net $t
+            set t [expr {$t - $pitch}]
+        }
+        set t [expr {$t - $pitch}]
+    }
+    set y [expr {$top + $high($k) + $strip_gap}]
+}
+
 floorplan
 
 # Columns down (or up) to their tracks
 set reach [dict create]
+set right 0
 foreach c $columns {
-    lassign $c half net x y
-    set ty [dict get $track_y $half,$net]
+    lassign $c k half net x y
+    set ty [dict get $track_y $k,$half,$net]
     rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
     via2 $x $ty
-    dict lappend reach $half,$net $x
+    dict lappend reach $k,$half,$net $x
+    set right [expr {max($right, $x)}]
 }
 
-# Nets on both halves meet through a riser at the left end
-set riser -2.0
-foreach net $nets(top) {
-    if {[lsearch -exact $nets(bot) $net] < 0} { continue }
-    set y0 [dict get $track_y top,$net]
-    set y1 [dict get $track_y bot,$net]
-    rect metal3 [expr {$riser - 0.15}] $y0 [expr {$riser + 0.15}] $y1
-    via2 $riser $y0
-    via2 $riser $y1
-    dict lappend reach top,$net $riser
-    dict lappend reach bot,$net $riser
-    set riser [expr {$riser - $pitch}]
+# Risers in the slots join a net's two halves inside its strip
+dict for {key x} $slots {
+    lassign [split $key ,] k net
+    set y0 [dict get $track_y $k,top,$net]
+    set y1 [dict get $track_y $k,bot,$net]
+    rect metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+    via2 $x $y0
+    via2 $x $y1
+    dict lappend reach $k,top,$net $x
+    dict lappend reach $k,bot,$net $x
+}
+
+# Other nets on more than one track meet through a riser at the nearer side of the block
+set sides [dict create]
+dict for {key xs} $reach {
+    lassign [split $key ,] k half net
+    dict lappend sides $net {*}$xs
+}
+set riser(left) -2.0
+set riser(right) [expr {$right + 2.0}]
+dict for {net xs} $sides {
+    set keys [dict keys $reach *,$net]
+    set joined 0
+    dict for {key x} $slots { if {[lindex [split $key ,] 1] eq $net} { set joined 1 } }
+    if {[llength $keys] < 2 || ($joined && [llength $keys] == 2)} { continue }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set side [expr {$mean < $right / 2.0 ? "left" : "right"}]
+    set x $riser($side)
+    set ys {}
+    foreach key $keys {
+        set ty [dict get $track_y $key]
+        lappend ys $ty
+        via2 $x $ty
+        dict lappend reach $key $x
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+    set riser($side) [expr {$side eq "left" ? $x - $pitch : $x + $pitch}]
 }
 
 # Tracks
@@ -668,13 +753,12 @@ dict for {key xs} $reach {
     rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
 }
 
-# Ports, labelled on their tracks at the left end
+# Ports, labelled on a track of theirs at its left end
 set index 1
 foreach port {vdd vss inp inn oap oan outp outn srvp srvn vcm g1_0 g1_1 g1_2 g1_3 pd ib} {
-    set half [expr {[dict exists $reach top,$port] ? "top" : "bot"}]
-    set xs [lsort -real [dict get $reach $half,$port]]
-    set x [lindex $xs 0]
-    set ty [dict get $track_y $half,$port]
+    set key [lindex [dict keys $reach *,$port] 0]
+    set x [lindex [lsort -real [dict get $reach $key]] 0]
+    set ty [dict get $track_y $key]
     box [q [expr {$x - 0.1}]]um [q [expr {$ty - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$ty + 0.1}]]um
     label $port FreeSans 0.2um 0 0 0 c metal2
     port make $index
