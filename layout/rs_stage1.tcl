@@ -19,8 +19,8 @@ set rf_l       9.52
 set rf_n       8
 set rinj_l     42.214
 set rinj_n     4
-set rx_l       25
-set rx_n       16
+set rx_l       20
+set rx_n       20
 set rs_l       24.885
 set switch_l   0.15
 set bias_l     0.5
@@ -97,8 +97,9 @@ proc strip {k} {
 
 # Heights of each strip's rows, recorded from the shapes placed
 proc seen {shapes} {
-    global strip low high
+    global strip low high last
     lassign [outline $shapes] x0 y0 x1 y1
+    set last [list $x0 $y0 $x1 $y1]
     set low($strip) [expr {min($low($strip), $y0)}]
     set high($strip) [expr {max($high($strip), $y1)}]
 }
@@ -463,7 +464,7 @@ proc resistors {half name model l bars} {
         set xa [lindex $a 0]
         set xb [lindex $b 0]
         set end [lindex [split $key ,] 0]
-        foreach level {0.35 0.95} {
+        foreach level {0.35 0.95 1.55} {
             set clash 0
             foreach t $taken {
                 lassign $t tend tlevel ta tb
@@ -517,6 +518,62 @@ proc mim {half name w l top bottom} {
     set cursor($half) [expr {$cursor($half) + 1.0}]
 }
 
+# MIM capacitor over the device placed last, its near edge lift um from the channel side of
+# the row. Both plates leave on metal4 towards the channel and then sideways past the device,
+# where they drop to metal3 clear of the keep-out.
+proc cover {half name w l top bottom lift} {
+    global dry base cursor last low high strip pitch
+    if {$dry} { use $half $top; use $half $bottom; return }
+    lassign $last dx0 dy0 dx1 dy1
+    set saved [list $low($strip) $high($strip)]
+    set shapes [put $name sky130_fd_pr__cap_mim_m3_1 0 0 w $w l $l]
+    lassign $saved low($strip) high($strip)
+    lassign [extent [dict get $shapes metal3]] px0 py0 px1 py1
+    set sign [expr {$half eq "top" ? 1 : -1}]
+    set mx [expr {($dx0 + $dx1 - $px0 - $px1) / 2.0}]
+    set my [expr {$sign > 0 ? $base(top) + $lift - $py0 : $base(bot) - $lift - $py1}]
+    select cell $name
+    if {$mx >= 0} { move e [q $mx]um } else { move w [q [expr {-$mx}]]um }
+    if {$my >= 0} { move n [q $my]um } else { move s [q [expr {-$my}]]um }
+    set moved [dict create]
+    dict for {layer rects} $shapes {
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend moved $layer [list [expr {$a + $mx}] [expr {$b + $my}] [expr {$c + $mx}] [expr {$d + $my}]]
+        }
+    }
+    seen $moved
+    set last [list $dx0 $dy0 $dx1 $dy1]
+    lassign [extent [dict get $moved metal3]] px0 py0 px1 py1
+    lassign [extent [dict get $moved mimcapcontact]] tx0 ty0 tx1 ty1
+    set strap {}
+    foreach r [dict get $moved metal4] {
+        if {[lindex $r 0] > $tx1} { lappend strap $r }
+    }
+    lassign [extent $strap] sx0 sy0 sx1 sy1
+    set xt [expr {$tx0 + 1.0}]
+    set xb [expr {($sx0 + $sx1) / 2.0}]
+    if {$sign > 0} {
+        set edge $py0
+        set yt [expr {$ty0 + 0.4}]
+        set yb [expr {$sy0 + 0.4}]
+    } else {
+        set edge $py1
+        set yt [expr {$ty1 - 0.4}]
+        set yb [expr {$sy1 - 0.4}]
+    }
+    set drop [expr {max($cursor($half), $px1 + 1.5)}]
+    foreach x [list $xb $xt] y [list $yb $yt] net [list $bottom $top] away {0.6 1.4} {
+        set drop [expr {$drop + $pitch}]
+        set yl [expr {$edge - $sign * $away}]
+        rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - $sign * 0.2}]
+        rect metal4 [expr {$x - 0.2}] [expr {$yl - 0.2}] [expr {$drop + 0.2}] [expr {$yl + 0.2}]
+        via3 $drop $yl
+        column $half $net $drop $yl
+    }
+    set cursor($half) [expr {$drop + $pitch}]
+}
+
 # Inverter of the control buffers
 proc inverter {half name in out} {
     fet $half ${name}n n 0.42 0.5 1 $out $in vss vss
@@ -534,19 +591,24 @@ proc floorplan {} {
     # Input strip
     strip 1
 
-    # Rin1 and Rf1, one interdigitated array with a dummy at each end
+    # Rin1, one interdigitated array with a dummy at each end
     resistors top rdum1 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
     foreach b {0 1 2 3} {
         set n [dict get $seg_n $b]
         resistors top rin$b sky130_fd_pr__res_high_po_1p41 [dict get $seg_l $b] \
             [interleave [chain inp sip$b $n rip$b] [chain inn sin$b $n rin$b]]
     }
-    resistors top rf sky130_fd_pr__res_high_po_1p41 $rf_l \
-        [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
     resistors top rdum2 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
+
+    # Rf1 below it, interdigitated the same way
+    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
+    resistors bot rf sky130_fd_pr__res_high_po_1p41 $rf_l \
+        [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
+    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
 
     # Switches at the summing nodes
     gap top 1
+    gap bot 1
     foreach b {0 1 2 3} {
         fet top swip$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sip$b gs$b sp vss
         fet bot swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
@@ -554,39 +616,39 @@ proc floorplan {} {
     fet top swfp n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfp pdb sp vss
     fet bot swfn n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfn pdb sn vss
 
-    # Rinj, interdigitated the same way
+    # Rinj with the feedback capacitors over it
     gap bot 1
-    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
-    resistors bot rinj sky130_fd_pr__res_high_po_1p41 $rinj_l \
-        [interleave [chain srvp sp $rinj_n rjp] [chain srvn sn $rinj_n rjn]]
-    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
-
-    # Feedback capacitors
-    mim top cfp $fb_cap $fb_cap outp sp
-    mim bot cfn $fb_cap $fb_cap outn sn
+    resistors bot rinj sky130_fd_pr__res_high_po_1p41 $rinj_l [concat {{vss .rjd}} \
+        [interleave [chain srvp sp $rinj_n rjp] [chain srvn sn $rinj_n rjn]] {{vss .rjd}}]
+    cover bot cfp $fb_cap $fb_cap outp sp 4
+    cover bot cfn $fb_cap $fb_cap outn sn [expr {$fb_cap + 7}]
 
     # Summing nodes and pair drains cross here
     slot {sp sn y1 y2}
 
-    # Input pair above; tail source and cascodes below
+    # Input pair and tail source above, cascodes below
     quad top
-    fet bot mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
-    fet bot mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
+    fet top mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
+    fet top mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
     fet bot m1c p $pair_w $casc_l 80 x1 vcm y1 y1
     fet bot m2c p $pair_w $casc_l 80 x2 vcm y2 y2
 
     # Load and output strip
     strip 2
 
-    # First-stage loads with their CM resistors and capacitors
+    # First-stage loads with their CM resistors and capacitors over them
     fet top m3 n $load_w $out_l 9 x1 xm vss vss
     fet bot m4 n $load_w $out_l 9 x2 xm vss vss
-    gap top 1
-    gap bot 1
+    gap top 3
+    gap bot 3
     resistors top rx1 sky130_fd_pr__res_high_po_0p35 $rx_l \
         [concat [chain x1 xa $rx_n rxa] [chain xa xm $rx_n rxb]]
     resistors bot rx2 sky130_fd_pr__res_high_po_0p35 $rx_l \
         [concat [chain x2 xb $rx_n rxc] [chain xb xm $rx_n rxd]]
+
+    # Miller capacitors over the CM resistors
+    cover top cc1 $miller_cap $miller_cap x1 za 4
+    cover bot cc2 $miller_cap $miller_cap x2 zb 4
     mim top cx1 $cm_cap $cm_cap x1 xm
     mim bot cx2 $cm_cap $cm_cap x2 xm
 
@@ -595,25 +657,23 @@ proc floorplan {} {
     fet bot m6 n $driver_w $out_l 21 oap x2 vss vss
     fet top m8 p $pload_w $pload_l 18 oan cmg vdd vdd
     fet bot m7 p $pload_w $pload_l 18 oap cmg vdd vdd
-
-    # Miller compensation
-    mim top cc1 $miller_cap $miller_cap x1 za
-    mim bot cc2 $miller_cap $miller_cap x2 zb
     resistors top rz1 sky130_fd_pr__res_high_po_1p41 $nulling_l {{za oan}}
     resistors bot rz2 sky130_fd_pr__res_high_po_1p41 $nulling_l {{zb oap}}
 
-    # Common-mode strip
-    strip 3
-
-    # CMFB sense divider
+    # CMFB sense divider with its capacitors over it
+    gap top 3
+    gap bot 3
     resistors top rs1 sky130_fd_pr__res_high_po_0p35 $rs_l \
         [concat [chain outp cs 8 rs1] [chain cs csb 8 rs3]]
     resistors bot rs2 sky130_fd_pr__res_high_po_0p35 $rs_l \
         [concat [chain outn cs 8 rs2] [chain cs csb 8 rs4]]
-    mim top cs1 [lindex $sense_cap 0] [lindex $sense_cap 0] outp cs
-    mim bot cs2 [lindex $sense_cap 0] [lindex $sense_cap 0] outn cs
+    cover top cs1 [lindex $sense_cap 0] [lindex $sense_cap 0] outp cs 4
+    cover bot cs2 [lindex $sense_cap 0] [lindex $sense_cap 0] outn cs 4
     mim top cs3 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
     mim bot cs4 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
+
+    # Common-mode strip
+    strip 3
     fet top msc n 5 0.5 2 csb pdb vss vss
 
     # CMFB amplifier

@@ -192,3 +192,12 @@ bandwidth at 3.5 MHz or more at the three corners.
 The first common-centroid quad failed met2.2 (Magic) and m2.2 (KLayout) 48 and 16 times. Its
 source and drain straps were 0.30 um wide and the via2 pads on them 0.40 um, which leaves a
 0.05 um notch at each pad. The straps in the quad are now as wide as the via2 pads.
+
+## rs_stage1 layout: summing nodes shorted to vss under the feedback capacitors
+
+With the feedback capacitors moved over Rinj, LVS found sp and sn merged into vss. The
+capacitors were centred on the last bar placed, a separate dummy, and every dummy took vss
+from both ends, so its far-end metal3 lead ran under the bottom plate and joined it. The
+dummies of Rinj are now bars of its own array, vss at the near end and joined to each other
+by a metal2 jumper at the far end, which LVS merges and drops as a shorted pair. Nothing of
+theirs runs on metal3 under the capacitors.
