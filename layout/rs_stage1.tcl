@@ -21,7 +21,7 @@ set rinj_l     42.214
 set rinj_n     4
 set rx_l       20
 set rx_n       20
-set rs_l       24.885
+set rs_l       12.4425
 set switch_l   0.15
 set bias_l     0.5
 set pload_l    1
@@ -664,9 +664,9 @@ proc floorplan {} {
     gap top 3
     gap bot 3
     resistors top rs1 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain outp cs 8 rs1] [chain cs csb 8 rs3]]
+        [concat [chain outp cs 16 rs1] [chain cs csb 16 rs3]]
     resistors bot rs2 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain outn cs 8 rs2] [chain cs csb 8 rs4]]
+        [concat [chain outn cs 16 rs2] [chain cs csb 16 rs4]]
     cover top cs1 [lindex $sense_cap 0] [lindex $sense_cap 0] outp cs 4
     cover bot cs2 [lindex $sense_cap 0] [lindex $sense_cap 0] outn cs 4
     mim top cs3 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
@@ -687,9 +687,9 @@ proc floorplan {} {
 
     # Input common-mode sense
     resistors top rv1 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain inp vcm 4 rv1] [chain vcm vcmb 4 rv3]]
+        [concat [chain inp vcm 8 rv1] [chain vcm vcmb 8 rv3]]
     resistors bot rv2 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain inn vcm 4 rv2] [chain vcm vcmb 4 rv4]]
+        [concat [chain inn vcm 8 rv2] [chain vcm vcmb 8 rv4]]
     fet top msv n 5 0.5 2 vcmb pdb vss vss
     mim bot cv $vcm_cap $vcm_cap vcm vss
 
