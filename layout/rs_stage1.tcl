@@ -19,9 +19,9 @@ set rf_l       9.52
 set rf_n       8
 set rinj_l     42.214
 set rinj_n     4
-set rx_l       50
-set rx_n       8
-set rs_l       49.77
+set rx_l       20
+set rx_n       20
+set rs_l       12.4425
 set switch_l   0.15
 set bias_l     0.5
 set pload_l    1
@@ -36,6 +36,7 @@ set vcm_cap    20
 set pitch      0.8
 set row_gap    2.0
 set bar_gap    0.48
+set strip_gap  3.0
 
 set root [pwd]
 file mkdir build/layout
@@ -66,17 +67,54 @@ proc via3 {x y} { pad metal3 $x $y 0.2; pad metal4 $x $y 0.2; pad via3 $x $y 0.1
 proc global_net {net} { return [expr {[string index $net 0] ne "."}] }
 
 proc use {half net} {
-    global nets
-    if {[global_net $net] && [lsearch -exact $nets($half) $net] < 0} { lappend nets($half) $net }
+    global nets strip
+    if {![info exists nets($strip,$half)]} { set nets($strip,$half) {} }
+    if {[global_net $net] && [lsearch -exact $nets($strip,$half) $net] < 0} { lappend nets($strip,$half) $net }
 }
 
 proc column {half net x y} {
-    global columns dry
+    global columns dry strip
     if {$dry} { use $half $net; return }
-    lappend columns [list $half $net $x $y]
+    lappend columns [list $strip $half $net $x $y]
 }
 
 proc gap {half d} { global cursor; set cursor($half) [expr {$cursor($half) + $d}] }
+
+proc align {} {
+    global cursor
+    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
+    set cursor(bot) $cursor(top)
+}
+
+# Start a strip: a row each side of its own channel
+proc strip {k} {
+    global strip cursor base bases
+    set strip $k
+    set cursor(top) 0
+    set cursor(bot) 0
+    lassign [dict get $bases $k] base(bot) base(top)
+}
+
+# Heights of each strip's rows, recorded from the shapes placed
+proc seen {shapes} {
+    global strip low high last
+    lassign [outline $shapes] x0 y0 x1 y1
+    set last [list $x0 $y0 $x1 $y1]
+    set low($strip) [expr {min($low($strip), $y0)}]
+    set high($strip) [expr {max($high($strip), $y1)}]
+}
+
+# Risers across the channel for the nets listed, in a gap kept in both rows
+proc slot {nets} {
+    global dry strip slots cursor pitch
+    align
+    foreach net $nets {
+        gap top $pitch
+        if {!$dry} { dict set slots $strip,$net $cursor(top) }
+    }
+    gap top $pitch
+    align
+}
 
 # Rectangles of a generated cell, by layer, in um
 proc geometry {cell} {
@@ -104,6 +142,45 @@ proc extent {rects} {
         set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
     }
     return [list $x0 $y0 $x1 $y1]
+}
+
+# Generate a device with the lower-left corner of its drawn shapes at x y; return the shapes
+# shifted to the layout's coordinates
+proc put {name gen x y args} {
+    select clear
+    box -2000um -2000um -2000um -2000um
+    magic::gencell sky130::$gen $name {*}$args
+    set shapes [geometry [instance list celldef $name]]
+    set all {}
+    dict for {layer rects} $shapes {
+        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    }
+    lassign [extent $all] x0 y0
+    select cell $name
+    lassign [box values] sx0 sy0
+    set move_x [expr {$x - $sx0 / 200.0}]
+    set move_y [expr {$y - $sy0 / 200.0}]
+    if {$move_x >= 0} { move e [q $move_x]um } else { move w [q [expr {-$move_x}]]um }
+    if {$move_y >= 0} { move n [q $move_y]um } else { move s [q [expr {-$move_y}]]um }
+    set moved [dict create]
+    dict for {layer rects} $shapes {
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend moved $layer [list [expr {$a - $x0 + $x}] [expr {$b - $y0 + $y}] \
+                [expr {$c - $x0 + $x}] [expr {$d - $y0 + $y}]]
+        }
+    }
+    seen $moved
+    return $moved
+}
+
+# Drawn extent of a device's shapes
+proc outline {shapes} {
+    set all {}
+    dict for {layer rects} $shapes {
+        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    }
+    return [extent $all]
 }
 
 # Generate a device, place its footprint at the cursor against the channel, return its shapes
@@ -140,7 +217,112 @@ proc place {half name gen args} {
                 [expr {$c + $dx}] [expr {$d + $dy}]]
         }
     }
+    seen $moved
     return $moved
+}
+
+# Input pair as a common-centroid quad in one n-well at tail: near row ABBA, far row BAAB,
+# a dummy at each end. Every column of pieces carries five metal3 lines (tail, the two drains,
+# the two gates) across both rows to the channel; the ring is the kit's n-well guard ring.
+proc quad {half} {
+    global dry cursor base pair_w pair_l pair_nf
+    if {$dry} { foreach net {tail y1 y2 sp sn} { use $half $net }; return }
+    set nets {A {y1 sp} B {y2 sn} D {tail tail}}
+    set rows {{D A B B A D} {D B A A B D}}
+    set ring 1.2
+    set space 0.6
+    set row_space 1.4
+    set x0 [expr {$cursor($half) + 1.0 + $ring}]
+    set lines {}
+    set row_y [expr {$base($half) + 1.0 + $ring}]
+    set k 0
+    foreach row $rows {
+        set x $x0
+        set column 0
+        set top 0
+        foreach piece $row {
+            set nf [expr {$piece eq "D" ? 2 : $pair_nf}]
+            set shapes [put pair$k sky130_fd_pr__pfet_01v8 $x $row_y w $pair_w l $pair_l nf $nf \
+                guard 0 topc 1 botc 1 viagt 100 viagb 100 viagl 0 viagr 0]
+            incr k
+            lassign [outline $shapes] px0 py0 px1 py1
+            set cx [expr {($px0 + $px1) / 2.0}]
+            lassign [dict get $nets $piece] d g
+            set line_x [dict create tail $cx]
+            if {$piece ne "D"} {
+                foreach net {tail y1 sp y2 sn} offset {-1.6 -0.8 0 0.8 1.6} {
+                    dict set line_x $net [expr {$cx + $offset}]
+                }
+            }
+
+            # Source and drain straps
+            set contacts [lsort -real -index 0 [dict get $shapes pdiffc]]
+            lassign [lindex $contacts 0] cx0 cy0 cx1 cy1
+            set mid [expr {($cy0 + $cy1) / 2.0}]
+            set ys [expr {$mid + ($cy1 - $cy0) / 4.0}]
+            set yd [expr {$mid - ($cy1 - $cy0) / 4.0}]
+            set i 0
+            set sx {}
+            set dx {}
+            foreach c $contacts {
+                set xc [expr {([lindex $c 0] + [lindex $c 2]) / 2.0}]
+                if {$i % 2 == 0} { via1 $xc $ys; lappend sx $xc } else { via1 $xc $yd; lappend dx $xc }
+                incr i
+            }
+            rect metal2 [expr {[lindex $sx 0] - 0.16}] [expr {$ys - 0.2}] [expr {[lindex $sx end] + 0.16}] [expr {$ys + 0.2}]
+            rect metal2 [expr {[lindex $dx 0] - 0.16}] [expr {$yd - 0.2}] [expr {[lindex $dx end] + 0.16}] [expr {$yd + 0.2}]
+            set vias [list [list tail $ys] [list $d $yd]]
+
+            # Gate straps above and below the fingers
+            set upper {}
+            set lower {}
+            foreach p [dict get $shapes polycont] {
+                if {[lindex $p 1] > $mid} { lappend upper $p } else { lappend lower $p }
+            }
+            foreach group [list $upper $lower] {
+                lassign [extent $group] gx0 gy0 gx1 gy1
+                set gy [expr {($gy0 + $gy1) / 2.0}]
+                set xg [dict get $line_x $g]
+                rect metal1 [expr {min($gx0 - 0.06, $xg - 0.16)}] [expr {$gy0 - 0.03}] \
+                    [expr {max($gx1 + 0.06, $xg + 0.16)}] [expr {$gy1 + 0.03}]
+                lappend vias [list $g $gy]
+            }
+            foreach v $vias {
+                lassign $v net y
+                set xl [dict get $line_x $net]
+                if {$net ne "tail" || $piece eq "D" || $y == $ys} {
+                    if {$y != $ys && $y != $yd} { via1 $xl $y }
+                    via2 $xl $y
+                }
+                dict set lines $xl,$net [list $xl $net [expr {max($y, [expr {[dict exists $lines $xl,$net] ? [lindex [dict get $lines $xl,$net] 2] : -1e9}])}]]
+            }
+            set x [expr {$px1 + $space}]
+            set top [expr {max($top, $py1)}]
+        }
+        set x1 [expr {$x - $space}]
+        set row_y [expr {$top + $row_space}]
+    }
+    set y1 [expr {$row_y - $row_space}]
+
+    # Guard ring and well, tied to tail where the tail lines cross the ring
+    set r0 [expr {$x0 - $ring}]
+    set r1 [expr {$x1 + $ring}]
+    set ry0 [expr {$base($half) + 1.0}]
+    set ry1 [expr {$y1 + $ring}]
+    box [q $r0]um [q $ry0]um [q $r1]um [q $ry1]um
+    sky130::nwell_draw
+    dict for {key line} $lines {
+        lassign $line xl net y
+        if {$net eq "tail"} {
+            pad locali $xl $ry0 0.165
+            pad viali $xl $ry0 0.085
+            via1 $xl $ry0
+            via2 $xl $ry0
+        }
+        column $half $net $xl $y
+    }
+    seen [dict create ring [list [list $r0 $ry0 $r1 [expr {$ry1 + 0.5}]]]]
+    set cursor($half) [expr {$r1 + 1.0}]
 }
 
 # MOS device: source and drain fingers strapped on metal2, gates on metal1, body through the
@@ -282,7 +464,7 @@ proc resistors {half name model l bars} {
         set xa [lindex $a 0]
         set xb [lindex $b 0]
         set end [lindex [split $key ,] 0]
-        foreach level {0.35 0.95} {
+        foreach level {0.35 0.95 1.55} {
             set clash 0
             foreach t $taken {
                 lassign $t tend tlevel ta tb
@@ -336,41 +518,97 @@ proc mim {half name w l top bottom} {
     set cursor($half) [expr {$cursor($half) + 1.0}]
 }
 
+# MIM capacitor over the device placed last, its near edge lift um from the channel side of
+# the row. Both plates leave on metal4 towards the channel and then sideways past the device,
+# where they drop to metal3 clear of the keep-out.
+proc cover {half name w l top bottom lift} {
+    global dry base cursor last low high strip pitch
+    if {$dry} { use $half $top; use $half $bottom; return }
+    lassign $last dx0 dy0 dx1 dy1
+    set saved [list $low($strip) $high($strip)]
+    set shapes [put $name sky130_fd_pr__cap_mim_m3_1 0 0 w $w l $l]
+    lassign $saved low($strip) high($strip)
+    lassign [extent [dict get $shapes metal3]] px0 py0 px1 py1
+    set sign [expr {$half eq "top" ? 1 : -1}]
+    set mx [expr {($dx0 + $dx1 - $px0 - $px1) / 2.0}]
+    set my [expr {$sign > 0 ? $base(top) + $lift - $py0 : $base(bot) - $lift - $py1}]
+    select cell $name
+    if {$mx >= 0} { move e [q $mx]um } else { move w [q [expr {-$mx}]]um }
+    if {$my >= 0} { move n [q $my]um } else { move s [q [expr {-$my}]]um }
+    set moved [dict create]
+    dict for {layer rects} $shapes {
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend moved $layer [list [expr {$a + $mx}] [expr {$b + $my}] [expr {$c + $mx}] [expr {$d + $my}]]
+        }
+    }
+    seen $moved
+    set last [list $dx0 $dy0 $dx1 $dy1]
+    lassign [extent [dict get $moved metal3]] px0 py0 px1 py1
+    lassign [extent [dict get $moved mimcapcontact]] tx0 ty0 tx1 ty1
+    set strap {}
+    foreach r [dict get $moved metal4] {
+        if {[lindex $r 0] > $tx1} { lappend strap $r }
+    }
+    lassign [extent $strap] sx0 sy0 sx1 sy1
+    set xt [expr {$tx0 + 1.0}]
+    set xb [expr {($sx0 + $sx1) / 2.0}]
+    if {$sign > 0} {
+        set edge $py0
+        set yt [expr {$ty0 + 0.4}]
+        set yb [expr {$sy0 + 0.4}]
+    } else {
+        set edge $py1
+        set yt [expr {$ty1 - 0.4}]
+        set yb [expr {$sy1 - 0.4}]
+    }
+    set drop [expr {max($cursor($half), $px1 + 1.5)}]
+    foreach x [list $xb $xt] y [list $yb $yt] net [list $bottom $top] away {0.6 1.4} {
+        set drop [expr {$drop + $pitch}]
+        set yl [expr {$edge - $sign * $away}]
+        rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$yl - $sign * 0.2}]
+        rect metal4 [expr {$x - 0.2}] [expr {$yl - 0.2}] [expr {$drop + 0.2}] [expr {$yl + 0.2}]
+        via3 $drop $yl
+        column $half $net $drop $yl
+    }
+    set cursor($half) [expr {$drop + $pitch}]
+}
+
 # Inverter of the control buffers
 proc inverter {half name in out} {
     fet $half ${name}n n 0.42 0.5 1 $out $in vss vss
     fet $half ${name}p p 0.84 0.5 1 $out $in vdd vdd
 }
 
-# Floorplan: the p half above the channel, the n half mirrored below it
+# Floorplan: three strips, each with the p half above its channel and the n half mirrored
+# below it
 proc floorplan {} {
     global cursor
     foreach v {pair_w pair_l pair_nf casc_l tail_w tail_nf load_w driver_w out_l pload_w seg_l seg_n
                switch_w switch_nf rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l switch_l bias_l pload_l
                cm_cap miller_cap nulling_l fb_cap sense_cap vcm_cap} { global $v }
-    set cursor(top) 0
-    set cursor(bot) 0
 
-    # Rin1 and Rf1, one interdigitated array with a dummy at each end
+    # Input strip
+    strip 1
+
+    # Rin1, one interdigitated array with a dummy at each end
     resistors top rdum1 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
     foreach b {0 1 2 3} {
         set n [dict get $seg_n $b]
         resistors top rin$b sky130_fd_pr__res_high_po_1p41 [dict get $seg_l $b] \
             [interleave [chain inp sip$b $n rip$b] [chain inn sin$b $n rin$b]]
     }
-    resistors top rf sky130_fd_pr__res_high_po_1p41 $rf_l \
-        [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
     resistors top rdum2 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
 
-    # Rinj, interdigitated the same way
-    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
-    resistors bot rinj sky130_fd_pr__res_high_po_1p41 $rinj_l \
-        [interleave [chain srvp sp $rinj_n rjp] [chain srvn sn $rinj_n rjn]]
-    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rinj_l {{vss vss}}
+    # Rf1 below it, interdigitated the same way
+    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
+    resistors bot rf sky130_fd_pr__res_high_po_1p41 $rf_l \
+        [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
+    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
 
     # Switches at the summing nodes
-    gap top 2
-    gap bot 2
+    gap top 1
+    gap bot 1
     foreach b {0 1 2 3} {
         fet top swip$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sip$b gs$b sp vss
         fet bot swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
@@ -378,55 +616,39 @@ proc floorplan {} {
     fet top swfp n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfp pdb sp vss
     fet bot swfn n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfn pdb sn vss
 
-    # Feedback capacitors beside the switches, so the summing nodes stay short
-    mim top cfp $fb_cap $fb_cap outp sp
-    mim bot cfn $fb_cap $fb_cap outn sn
-
-    # Tail source, split over both halves
-    gap top 2
-    gap bot 2
-    fet top mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
-    fet bot mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
-    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
-    set cursor(bot) $cursor(top)
-
-    # Input pair, ABBA above and BAAB below
-    fet top pd1 p $pair_w $pair_l 2 tail tail tail tail
-    fet bot pd2 p $pair_w $pair_l 2 tail tail tail tail
-    foreach u {a b c d} {
-        set side_top [expr {$u eq "a" || $u eq "d" ? 1 : 2}]
-        set side_bot [expr {3 - $side_top}]
-        fet top m${side_top}$u p $pair_w $pair_l $pair_nf y$side_top s[expr {$side_top == 1 ? "p" : "n"}] tail tail
-        fet bot m${side_bot}$u p $pair_w $pair_l $pair_nf y$side_bot s[expr {$side_bot == 1 ? "p" : "n"}] tail tail
-    }
-    fet top pd3 p $pair_w $pair_l 2 tail tail tail tail
-    fet bot pd4 p $pair_w $pair_l 2 tail tail tail tail
-
-    # Cascodes, the same pattern
-    fet top cd1 p $pair_w $casc_l 2 vdd vdd vdd vdd
-    fet bot cd2 p $pair_w $casc_l 2 vdd vdd vdd vdd
-    foreach u {a b c d} {
-        set side_top [expr {$u eq "a" || $u eq "d" ? 1 : 2}]
-        set side_bot [expr {3 - $side_top}]
-        fet top m${side_top}c$u p $pair_w $casc_l $pair_nf x$side_top vcm y$side_top y$side_top
-        fet bot m${side_bot}c$u p $pair_w $casc_l $pair_nf x$side_bot vcm y$side_bot y$side_bot
-    }
-    fet top cd3 p $pair_w $casc_l 2 vdd vdd vdd vdd
-    fet bot cd4 p $pair_w $casc_l 2 vdd vdd vdd vdd
-    set cursor(top) [expr {max($cursor(top), $cursor(bot))}]
-    set cursor(bot) $cursor(top)
-
-    # First-stage loads with their CM resistors and capacitors
-    gap top 1
+    # Rinj with the feedback capacitors over it
     gap bot 1
+    resistors bot rinj sky130_fd_pr__res_high_po_1p41 $rinj_l [concat {{vss .rjd}} \
+        [interleave [chain srvp sp $rinj_n rjp] [chain srvn sn $rinj_n rjn]] {{vss .rjd}}]
+    cover bot cfp $fb_cap $fb_cap outp sp 4
+    cover bot cfn $fb_cap $fb_cap outn sn [expr {$fb_cap + 7}]
+
+    # Summing nodes and pair drains cross here
+    slot {sp sn y1 y2}
+
+    # Input pair and tail source above, cascodes below
+    quad top
+    fet top mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
+    fet top mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
+    fet bot m1c p $pair_w $casc_l 80 x1 vcm y1 y1
+    fet bot m2c p $pair_w $casc_l 80 x2 vcm y2 y2
+
+    # Load and output strip
+    strip 2
+
+    # First-stage loads with their CM resistors and capacitors over them
     fet top m3 n $load_w $out_l 9 x1 xm vss vss
     fet bot m4 n $load_w $out_l 9 x2 xm vss vss
-    gap top 1
-    gap bot 1
+    gap top 3
+    gap bot 3
     resistors top rx1 sky130_fd_pr__res_high_po_0p35 $rx_l \
         [concat [chain x1 xa $rx_n rxa] [chain xa xm $rx_n rxb]]
     resistors bot rx2 sky130_fd_pr__res_high_po_0p35 $rx_l \
         [concat [chain x2 xb $rx_n rxc] [chain xb xm $rx_n rxd]]
+
+    # Miller capacitors over the CM resistors
+    cover top cc1 $miller_cap $miller_cap x1 za 4
+    cover bot cc2 $miller_cap $miller_cap x2 zb 4
     mim top cx1 $cm_cap $cm_cap x1 xm
     mim bot cx2 $cm_cap $cm_cap x2 xm
 
@@ -435,22 +657,23 @@ proc floorplan {} {
     fet bot m6 n $driver_w $out_l 21 oap x2 vss vss
     fet top m8 p $pload_w $pload_l 18 oan cmg vdd vdd
     fet bot m7 p $pload_w $pload_l 18 oap cmg vdd vdd
-
-    # Miller compensation
-    mim top cc1 $miller_cap $miller_cap x1 za
-    mim bot cc2 $miller_cap $miller_cap x2 zb
     resistors top rz1 sky130_fd_pr__res_high_po_1p41 $nulling_l {{za oan}}
     resistors bot rz2 sky130_fd_pr__res_high_po_1p41 $nulling_l {{zb oap}}
 
-    # CMFB sense divider
+    # CMFB sense divider with its capacitors over it
+    gap top 3
+    gap bot 3
     resistors top rs1 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain outp cs 4 rs1] [chain cs csb 4 rs3]]
+        [concat [chain outp cs 16 rs1] [chain cs csb 16 rs3]]
     resistors bot rs2 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain outn cs 4 rs2] [chain cs csb 4 rs4]]
-    mim top cs1 [lindex $sense_cap 0] [lindex $sense_cap 0] outp cs
-    mim bot cs2 [lindex $sense_cap 0] [lindex $sense_cap 0] outn cs
+        [concat [chain outn cs 16 rs2] [chain cs csb 16 rs4]]
+    cover top cs1 [lindex $sense_cap 0] [lindex $sense_cap 0] outp cs 4
+    cover bot cs2 [lindex $sense_cap 0] [lindex $sense_cap 0] outn cs 4
     mim top cs3 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
     mim bot cs4 [lindex $sense_cap 1] [lindex $sense_cap 1] cs vss
+
+    # Common-mode strip
+    strip 3
     fet top msc n 5 0.5 2 csb pdb vss vss
 
     # CMFB amplifier
@@ -464,9 +687,9 @@ proc floorplan {} {
 
     # Input common-mode sense
     resistors top rv1 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain inp vcm 2 rv1] [chain vcm vcmb 2 rv3]]
+        [concat [chain inp vcm 8 rv1] [chain vcm vcmb 8 rv3]]
     resistors bot rv2 sky130_fd_pr__res_high_po_0p35 $rs_l \
-        [concat [chain inn vcm 2 rv2] [chain vcm vcmb 2 rv4]]
+        [concat [chain inn vcm 8 rv2] [chain vcm vcmb 8 rv4]]
     fet top msv n 5 0.5 2 vcmb pdb vss vss
     mim bot cv $vcm_cap $vcm_cap vcm vss
 
@@ -490,53 +713,97 @@ proc floorplan {} {
     inverter bot g13b g13b gs3
 }
 
-# A dry pass lists the nets of each half, which sizes the channel
-set nets(top) {vss vdd}
-set nets(bot) {vss vdd}
+set strips {1 2 3}
+set bases [dict create]
+foreach k $strips { dict set bases $k {0 0} }
 set columns {}
-set base(top) 0
-set base(bot) 0
+set slots [dict create]
+
+# A dry pass lists the nets of each half, which sizes each channel
 set dry 1
 floorplan
 
-set track_y [dict create]
-set y [expr {-$row_gap}]
-foreach net $nets(top) {
-    dict set track_y top,$net $y
-    set y [expr {$y - $pitch}]
-}
-set y [expr {$y - $pitch}]
-foreach net $nets(bot) {
-    dict set track_y bot,$net $y
-    set y [expr {$y - $pitch}]
-}
-set base(bot) [expr {$y + $pitch - $row_gap}]
-
+# A first placement in a scratch cell measures each strip's rows
 set dry 0
+foreach k $strips { set low($k) 0; set high($k) 0 }
+load rs_scratch
+floorplan
+load rs_stage1
+cellname delete rs_scratch
+set columns {}
+set slots [dict create]
+
+# Strips stacked from the bottom, the first at the top
+set track_y [dict create]
+set y 0
+foreach k [lreverse $strips] {
+    foreach half {top bot} { if {![info exists nets($k,$half)]} { set nets($k,$half) {} } }
+    set bottom [expr {$y - $low($k)}]
+    set top [expr {$bottom + 2 * $row_gap + $pitch * ([llength $nets($k,top)] + [llength $nets($k,bot)])}]
+    dict set bases $k [list $bottom $top]
+    set t [expr {$top - $row_gap}]
+    foreach half {top bot} {
+        foreach net $nets($k,$half) {
+            dict set track_y $k,$half,$net $t
+            set t [expr {$t - $pitch}]
+        }
+        set t [expr {$t - $pitch}]
+    }
+    set y [expr {$top + $high($k) + $strip_gap}]
+}
+
 floorplan
 
 # Columns down (or up) to their tracks
 set reach [dict create]
+set right 0
 foreach c $columns {
-    lassign $c half net x y
-    set ty [dict get $track_y $half,$net]
+    lassign $c k half net x y
+    set ty [dict get $track_y $k,$half,$net]
     rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $ty
     via2 $x $ty
-    dict lappend reach $half,$net $x
+    dict lappend reach $k,$half,$net $x
+    set right [expr {max($right, $x)}]
 }
 
-# Nets on both halves meet through a riser at the left end
-set riser -2.0
-foreach net $nets(top) {
-    if {[lsearch -exact $nets(bot) $net] < 0} { continue }
-    set y0 [dict get $track_y top,$net]
-    set y1 [dict get $track_y bot,$net]
-    rect metal3 [expr {$riser - 0.15}] $y0 [expr {$riser + 0.15}] $y1
-    via2 $riser $y0
-    via2 $riser $y1
-    dict lappend reach top,$net $riser
-    dict lappend reach bot,$net $riser
-    set riser [expr {$riser - $pitch}]
+# Risers in the slots join a net's two halves inside its strip
+dict for {key x} $slots {
+    lassign [split $key ,] k net
+    set y0 [dict get $track_y $k,top,$net]
+    set y1 [dict get $track_y $k,bot,$net]
+    rect metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
+    via2 $x $y0
+    via2 $x $y1
+    dict lappend reach $k,top,$net $x
+    dict lappend reach $k,bot,$net $x
+}
+
+# Other nets on more than one track meet through a riser at the nearer side of the block
+set sides [dict create]
+dict for {key xs} $reach {
+    lassign [split $key ,] k half net
+    dict lappend sides $net {*}$xs
+}
+set riser(left) -2.0
+set riser(right) [expr {$right + 2.0}]
+dict for {net xs} $sides {
+    set keys [dict keys $reach *,$net]
+    set joined 0
+    dict for {key x} $slots { if {[lindex [split $key ,] 1] eq $net} { set joined 1 } }
+    if {[llength $keys] < 2 || ($joined && [llength $keys] == 2)} { continue }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+    set side [expr {$mean < $right / 2.0 ? "left" : "right"}]
+    set x $riser($side)
+    set ys {}
+    foreach key $keys {
+        set ty [dict get $track_y $key]
+        lappend ys $ty
+        via2 $x $ty
+        dict lappend reach $key $x
+    }
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+    set riser($side) [expr {$side eq "left" ? $x - $pitch : $x + $pitch}]
 }
 
 # Tracks
@@ -546,13 +813,12 @@ dict for {key xs} $reach {
     rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
 }
 
-# Ports, labelled on their tracks at the left end
+# Ports, labelled on a track of theirs at its left end
 set index 1
 foreach port {vdd vss inp inn oap oan outp outn srvp srvn vcm g1_0 g1_1 g1_2 g1_3 pd ib} {
-    set half [expr {[dict exists $reach top,$port] ? "top" : "bot"}]
-    set xs [lsort -real [dict get $reach $half,$port]]
-    set x [lindex $xs 0]
-    set ty [dict get $track_y $half,$port]
+    set key [lindex [dict keys $reach *,$port] 0]
+    set x [lindex [lsort -real [dict get $reach $key]] 0]
+    set ty [dict get $track_y $key]
     box [q [expr {$x - 0.1}]]um [q [expr {$ty - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$ty + 0.1}]]um
     label $port FreeSans 0.2um 0 0 0 c metal2
     port make $index
