@@ -60,33 +60,35 @@ one run of `signoff run signoff/reckon_servo.toml` on 2026-12-20, which ended SI
 every transistor row is met at every corner, and what is still open is listed in
 signoff/pending. Where a row prints several values (one per code, or per mode), the range is
 given; the offset is the mean less and plus three sigma of 30 samples. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R
-and C). The last two rows are the project's own (see doc/design_review.rst, row 11); noise
-and hd3 are stretch rows, printed and gating nothing.
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and
+C) and ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C), a crossing of the ranges kept as a
+corner because both stages first missed their margin there (doc/crossings.md). The last two
+rows are the project's own (see doc/design_review.rst, row 11); noise and hd3 are stretch
+rows, printed and gating nothing.
 
-| row | limit | unit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| gain | -0.5 to 0.5 | dB | -0.06283 to -0.01879 | -0.006431 to 0.008715 | -0.1955 to -0.05729 |
-| bandwidth | >= 2.5 | MHz | 3.609 | 3.499 | 3.722 |
-| hp_corner | 10 to 22 | kHz | 14.99 to 15.08 | 12.38 to 12.85 | 18.27 to 18.57 |
-| wake | <= 4 | us | 1.703 | 1.958 | 1.453 |
-| offset | -20 to 20 | mV | -7.121 to 7.877 | -7.020 to 7.475 | -7.045 to 8.372 |
-| i_active | <= 1.5 (tt) | mA | 1.026 |  |  |
-| i_powerdown | <= 2 (85 C) | uA | 0.001554 | 0.001188 | 0.00222 |
-| pm_stage1 | >= 55 | deg | 72.25 | 76.86 | 67.64 |
-| pm_stage1_cm | >= 45 | deg | 86.64 | 82.26 | 78.98 |
-| pm_stage2 | >= 55 | deg | 68.64 | 72.21 | 65.81 |
-| pm_stage2_cm | >= 45 | deg | 87.53 | 88.14 | 86.74 |
-| pm_servo_acq | >= 45 | deg | 77.25 to 82.5 | 79.47 to 83.27 | 74.6 to 81.43 |
-| pm_servo_rx | >= 45 | deg | 89.5 to 89.86 | 89.53 to 89.85 | 89.46 to 89.89 |
-| pm_integrator | >= 45 | deg | 69.09 to 73.99 | 69.16 to 73.14 | 68.99 to 75.25 |
-| pm_integrator_cm | >= 45 | deg | 90.9 to 100.7 | 89.81 to 97.92 | 94.13 to 104.9 |
-| function_tt | -0.5 to 0.5 (tt) | dB | -0.1022 |  |  |
-| function | -0.5 to 0.5 | dB | -0.1022 | -0.0474 | -0.2215 |
-| noise | <= 25 (stretch) | nV/rtHz | 19.32 | 16.15 | 22.52 |
-| hd3 | <= -50 (stretch) | dBc | -91.79 | -96.16 | -86.71 |
-| wake_code0 | <= 4 (own row) | us | 0.7962 | 1.078 | 0.8256 |
-| start_outputs_high | <= 4 (own row) | us | 0.5165 | 1.311 | 0.1926 |
+| row | limit | unit | tt | ss_cold | ff_hot | ss_cold_lowrc |
+|---|---|---|---|---|---|---|
+| gain | -0.5 to 0.5 | dB | -0.0622 to -0.01832 | -0.006008 to 0.00921 | -0.1946 to -0.05674 | -0.1452 to -0.04898 |
+| bandwidth | >= 2.5 | MHz | 3.597 | 3.489 | 3.709 | 5.054 |
+| hp_corner | 10 to 22 | kHz | 14.99 to 15.08 | 12.38 to 12.85 | 18.28 to 18.57 | 20.65 to 21.69 |
+| wake | <= 4 | us | 1.671 | 1.926 | 1.396 | 1.245 |
+| offset | -20 to 20 | mV | -8.006 to 6.986 | -7.945 to 6.723 | -7.852 to 7.344 |  |
+| i_active | <= 1.5 (tt) | mA | 1.026 |  |  |  |
+| i_powerdown | <= 2 (85 C) | uA | 0.001554 | 0.001188 | 0.00222 | 0.001188 |
+| pm_stage1 | >= 55 | deg | 74.67 | 79.13 | 70.16 | 66.77 |
+| pm_stage1_cm | >= 45 | deg | 89.68 | 84.55 | 80.64 | 63.17 |
+| pm_stage2 | >= 55 | deg | 68.63 | 72.21 | 65.8 | 62.12 |
+| pm_stage2_cm | >= 45 | deg | 87.54 | 88.16 | 86.75 | 84.07 |
+| pm_servo_acq | >= 45 | deg | 77.27 to 82.51 | 79.49 to 83.27 | 74.63 to 81.43 | 77.24 to 82.28 |
+| pm_servo_rx | >= 45 | deg | 89.5 to 89.86 | 89.53 to 89.85 | 89.46 to 89.89 | 89.47 to 89.84 |
+| pm_integrator | >= 45 | deg | 69.18 to 74.08 | 69.25 to 73.22 | 69.09 to 75.35 | 62.37 to 68.85 |
+| pm_integrator_cm | >= 45 | deg | 90.87 to 100.6 | 89.81 to 97.97 | 94.11 to 104.9 | 89.48 to 99.29 |
+| function_tt | -0.5 to 0.5 (tt) | dB | -0.1019 |  |  |  |
+| function | -0.5 to 0.5 | dB | -0.1019 | -0.0471 | -0.221 | -0.1336 |
+| noise | <= 25 (stretch) | nV/rtHz | 19.32 | 16.15 | 22.52 | 15.46 |
+| hd3 | <= -50 (stretch) | dBc | -91.79 | -96.16 | -86.71 | -80.42 |
+| wake_code0 | <= 4 (own row) | us | 0.7537 | 1.03 | 0.7634 | 0.8143 |
+| start_outputs_high | <= 4 (own row) | us | 0.5089 | 1.355 | 0.1954 | 1.008 |
 
 The power-down figure is the current from vdd (0.26 to 0.50 nA) and from the input source
 (0.93 to 1.72 nA) together, at 85 C; the logic is not in it yet. The wake runs start from the
@@ -96,18 +98,20 @@ the gain and headroom budgets use:
 
 | amplifier | a0_db tt | a0_db ss_cold | a0_db ff_hot | tail Vsd at ss_cold |
 |---|---|---|---|---|
-| OTA1 (stage 1, code 0, receive, extracted) | 64.4 dB | 69.1 dB | 57.9 dB | 153 mV |
+| OTA1 (stage 1, code 0, receive, extracted) | 64.4 dB | 69.1 dB | 58.0 dB | 153 mV |
 | OTA2 (stage 2, code 0, receive) | 66.7 dB | 70.6 dB | 62.6 dB | 156 mV |
 | OTA3 (integrator, acquisition, code 0) | 62.6 dB | 66.0 dB | 57.8 dB | 162 mV |
 
-At ss_cold and 30 dB the integrator's pair is starved for a while after the wake (the wake
-bench prints OTA3's least tail Vsd after the bias is up: -1 mV at ss_cold, 532 mV at tt); the
-cause is in doc/failures.md and the wake row keeps 2 us of margin.
+At the slow corners and 30 dB the integrator's pair is starved for a while after the wake
+(the wake bench prints OTA3's least tail Vsd once the bias is up: -1.2 mV at ss_cold, 534 mV
+at tt); the cause is in doc/failures.md, and the wake row keeps 2 us of margin.
 
 rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS in the
 same session: zero DRC errors in KLayout's and Magic's rules, an LVS match in netgen, the
 extraction, and stage1_gain on the extracted cell at the three corners (-0.21 dB worst, at
-ff_hot), with the planted layout fault caught. The layout is 681 x 182 um:
+ff_hot), with the planted layout fault caught. The layout is 235 x 286 um, in three strips
+(input array, pair quad and cascodes; loads and output stage; CMFB, vcm sense and control
+buffers), each with the p half above its wiring channel and the n half mirrored below it:
 
 ![rs_stage1 layout](doc/img/rs_stage1_layout.png)
 
@@ -117,10 +121,11 @@ Not yet shown: the sequencer's own bench, reset test and flow, the real-number m
 agreement with the transistors, and rs_seq's share of the power-down current.
 
 Each run is one thread. In the run above, on 8 cores with the other runs beside it, each wake
-transient took 244 to 254 s (it simulates two channels), each func transient 103 to 125 s,
-latch0 9 to 15 s and each AC bench 13 to 133 s (from the run folders' file times); the whole
-sign-off took 8 min 31 s. The layout build takes about 7 s, and the rs_stage1 sign-off with
-DRC, LVS, extraction, its row and its fault 31 s.
+transient took 203 to 239 s (it simulates two channels), each wake0 204 to 215 s, each func
+transient 114 to 125 s, latch0 15 to 20 s and each AC bench 4 to 163 s (from the run folders'
+file times); the whole sign-off took 10 min 48 s. Alone on a core, a wake run at tt took
+218 s and a func run 101 s (`signoff sim ... --corner tt`). The layout build takes about
+10 s, and the rs_stage1 sign-off with DRC, LVS, extraction, its row and its fault about 30 s.
 
 ## Running it
 
