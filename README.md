@@ -125,7 +125,8 @@ transient took 203 to 239 s (it simulates two channels), each wake0 204 to 215 s
 transient 114 to 125 s, latch0 15 to 20 s and each AC bench 4 to 163 s (from the run folders'
 file times); the whole sign-off took 10 min 48 s. Alone on the machine, a wake run at tt took
 265 s and a func run 137 s (`signoff sim ... --corner tt`), which leaves a wake run 35 s
-under the 5 minutes that one run may take. The layout build takes about 10 s, and the rs_stage1 sign-off with DRC, LVS, extraction, its row and its fault about 30 s.
+under the 5 minutes that one run may take. The layout build takes about 10 s, and the
+rs_stage1 sign-off with DRC, LVS, extraction, its row and its fault about 30 s.
 
 ## Running it
 
