@@ -482,16 +482,10 @@ proc resistors {half name model l bars} {
     set cursor($half) [expr {$cursor($half) + $::bar_gap}]
 }
 
-# MIM capacitor: both plates leave on metal4 (the top plate from its middle, the bottom plate
-# from the generator's strap) and drop to metal3 past the 1.34 um keep-out around the capacitor
-proc mim {half name w l top bottom} {
-    global dry base cursor
-    if {$dry} { use $half $top; use $half $bottom; return }
-    gap $half 1.0
-    set sign [expr {$half eq "top" ? 1 : -1}]
-    set base($half) [expr {$base($half) + $sign * 2.2}]
-    set shapes [place $half $name sky130_fd_pr__cap_mim_m3_1 w $w l $l]
-    set base($half) [expr {$base($half) - $sign * 2.2}]
+# Plate leads of a placed MIM: its metal3 extent, where the top plate's lead starts (from the
+# contact) and where the bottom plate's starts (from the generator's metal4 strap), on the
+# channel side given by sign
+proc plates {shapes sign} {
     lassign [extent [dict get $shapes metal3]] px0 py0 px1 py1
     lassign [extent [dict get $shapes mimcapcontact]] tx0 ty0 tx1 ty1
     set strap {}
@@ -502,14 +496,23 @@ proc mim {half name w l top bottom} {
     set xt [expr {$tx0 + 1.0}]
     set xb [expr {($sx0 + $sx1) / 2.0}]
     if {$sign > 0} {
-        set yv [expr {$py0 - 1.5}]
-        set yt [expr {$ty0 + 0.4}]
-        set yb [expr {$sy0 + 0.4}]
-    } else {
-        set yv [expr {$py1 + 1.5}]
-        set yt [expr {$ty1 - 0.4}]
-        set yb [expr {$sy1 - 0.4}]
+        return [list $px0 $py0 $px1 $py1 $xt [expr {$ty0 + 0.4}] $xb [expr {$sy0 + 0.4}]]
     }
+    return [list $px0 $py0 $px1 $py1 $xt [expr {$ty1 - 0.4}] $xb [expr {$sy1 - 0.4}]]
+}
+
+# MIM capacitor: both plates leave on metal4 (the top plate from its middle, the bottom plate
+# from the generator's strap) and drop to metal3 past the 1.34 um keep-out around the capacitor
+proc mim {half name w l top bottom} {
+    global dry base cursor
+    if {$dry} { use $half $top; use $half $bottom; return }
+    gap $half 1.0
+    set sign [expr {$half eq "top" ? 1 : -1}]
+    set base($half) [expr {$base($half) + $sign * 2.2}]
+    set shapes [place $half $name sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set base($half) [expr {$base($half) - $sign * 2.2}]
+    lassign [plates $shapes $sign] px0 py0 px1 py1 xt yt xb yb
+    set yv [expr {$sign > 0 ? $py0 - 1.5 : $py1 + 1.5}]
     foreach x [list $xt $xb] y [list $yt $yb] net [list $top $bottom] {
         rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yv
         via3 $x $yv
@@ -544,24 +547,8 @@ proc cover {half name w l top bottom lift} {
     }
     seen $moved
     set last [list $dx0 $dy0 $dx1 $dy1]
-    lassign [extent [dict get $moved metal3]] px0 py0 px1 py1
-    lassign [extent [dict get $moved mimcapcontact]] tx0 ty0 tx1 ty1
-    set strap {}
-    foreach r [dict get $moved metal4] {
-        if {[lindex $r 0] > $tx1} { lappend strap $r }
-    }
-    lassign [extent $strap] sx0 sy0 sx1 sy1
-    set xt [expr {$tx0 + 1.0}]
-    set xb [expr {($sx0 + $sx1) / 2.0}]
-    if {$sign > 0} {
-        set edge $py0
-        set yt [expr {$ty0 + 0.4}]
-        set yb [expr {$sy0 + 0.4}]
-    } else {
-        set edge $py1
-        set yt [expr {$ty1 - 0.4}]
-        set yb [expr {$sy1 - 0.4}]
-    }
+    lassign [plates $moved $sign] px0 py0 px1 py1 xt yt xb yb
+    set edge [expr {$sign > 0 ? $py0 : $py1}]
     set drop [expr {max($cursor($half), $px1 + 1.5)}]
     foreach x [list $xb $xt] y [list $yb $yt] net [list $bottom $top] away {0.6 1.4} {
         set drop [expr {$drop + $pitch}]
