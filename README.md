@@ -126,7 +126,8 @@ transient 114 to 125 s, latch0 15 to 20 s and each AC bench 4 to 163 s (from the
 file times); the whole sign-off took 10 min 48 s. Alone on the machine, a wake run at tt took
 265 s and a func run 137 s (`signoff sim ... --corner tt`), which leaves a wake run 35 s
 under the 5 minutes that one run may take. The layout build takes about 10 s, and the
-rs_stage1 sign-off with DRC, LVS, extraction, its row and its fault about 30 s.
+rs_stage1 sign-off with DRC, LVS, extraction, its row and its fault about 30 s. The whole
+of `.ci/run` on a clean clone took 14 min 38 s on 8 cores.
 
 ## Running it
 

@@ -140,7 +140,7 @@ differential-pair CMFB can only give its loads twice their nominal current. The 
 capacitors are left holding a common-mode charge (sump 0.68 V, srvp 0.36 V at 2.4 us) that
 bleeds away through R (63 k at 30 dB, so four times slower than at 0 dB) while OTA3's tail has
 only 80 mV. The output meanwhile sits near 1 V differential, which is the second excursion.
-The wake row is met (1.96 us with stage 1 extracted), and the excursion is explained but not
+The wake row is met (1.93 us with stage 1 extracted), and the excursion is explained but not
 removed. What was tried:
 
 - A 0.8 pF MIM on each half of OTA3's load sense (was 0.2 pF) lets the load gates follow x.
