@@ -144,6 +144,24 @@ proc extent {rects} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# Move a placed cell by dx dy um, and the same shift for a dictionary of its shapes
+proc shift_cell {name dx dy} {
+    select cell $name
+    if {$dx >= 0} { move e [q $dx]um } else { move w [q [expr {-$dx}]]um }
+    if {$dy >= 0} { move n [q $dy]um } else { move s [q [expr {-$dy}]]um }
+}
+
+proc shifted {shapes dx dy} {
+    set moved [dict create]
+    dict for {layer rects} $shapes {
+        foreach r $rects {
+            lassign $r a b c d
+            dict lappend moved $layer [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+        }
+    }
+    return $moved
+}
+
 # Generate a device with the lower-left corner of its drawn shapes at x y; return the shapes
 # shifted to the layout's coordinates
 proc put {name gen x y args} {
@@ -158,18 +176,8 @@ proc put {name gen x y args} {
     lassign [extent $all] x0 y0
     select cell $name
     lassign [box values] sx0 sy0
-    set move_x [expr {$x - $sx0 / 200.0}]
-    set move_y [expr {$y - $sy0 / 200.0}]
-    if {$move_x >= 0} { move e [q $move_x]um } else { move w [q [expr {-$move_x}]]um }
-    if {$move_y >= 0} { move n [q $move_y]um } else { move s [q [expr {-$move_y}]]um }
-    set moved [dict create]
-    dict for {layer rects} $shapes {
-        foreach r $rects {
-            lassign $r a b c d
-            dict lappend moved $layer [list [expr {$a - $x0 + $x}] [expr {$b - $y0 + $y}] \
-                [expr {$c - $x0 + $x}] [expr {$d - $y0 + $y}]]
-        }
-    }
+    shift_cell $name [expr {$x - $sx0 / 200.0}] [expr {$y - $sy0 / 200.0}]
+    set moved [shifted $shapes [expr {$x - $x0}] [expr {$y - $y0}]]
     seen $moved
     return $moved
 }
@@ -535,16 +543,8 @@ proc cover {half name w l top bottom lift} {
     set sign [expr {$half eq "top" ? 1 : -1}]
     set mx [expr {($dx0 + $dx1 - $px0 - $px1) / 2.0}]
     set my [expr {$sign > 0 ? $base(top) + $lift - $py0 : $base(bot) - $lift - $py1}]
-    select cell $name
-    if {$mx >= 0} { move e [q $mx]um } else { move w [q [expr {-$mx}]]um }
-    if {$my >= 0} { move n [q $my]um } else { move s [q [expr {-$my}]]um }
-    set moved [dict create]
-    dict for {layer rects} $shapes {
-        foreach r $rects {
-            lassign $r a b c d
-            dict lappend moved $layer [list [expr {$a + $mx}] [expr {$b + $my}] [expr {$c + $mx}] [expr {$d + $my}]]
-        }
-    }
+    shift_cell $name $mx $my
+    set moved [shifted $shapes $mx $my]
     seen $moved
     set last [list $dx0 $dy0 $dx1 $dy1]
     lassign [plates $moved $sign] px0 py0 px1 py1 xt yt xb yb
