@@ -118,7 +118,7 @@ hand calculations, not simulations kept in the project.
      - serious
      - A switch at the foot of the vcm sense and of each divider opens in power-down. The pd
        bench adds the current from the input source to the supply's.
-     - pd at every corner (85 C): 1.0 to 2.0 nA.
+     - pd at every corner (85 C): 1.2 to 2.2 nA in the sign-off run of the README.
    * - 13
      - Stage 2's differential margin was 57.0 deg at ff_hot and 52.3 deg at ss, -40 C,
        1.62 V with low R and C.
@@ -153,7 +153,8 @@ hand calculations, not simulations kept in the project.
      - moderate
      - Stage 1 resized before it was drawn: a 144 uA tail into an 800 um pair, loads at
        W/L 54/2. 1.026 mA in all at tt.
-     - noise at every corner (stretch): 16.1 to 22.5 nV/rtHz on the schematic.
+     - noise at every corner (stretch): 15.5 to 22.5 nV/rtHz in the sign-off run of the
+       README, stage 1 extracted.
    * - 18
      - At ss_cold and 30 dB the wake showed a second excursion before it settled.
      - moderate

@@ -116,7 +116,8 @@ the pair's current grew instead. Three attempts, all on the schematic at the thr
 
 The wide pair adds gate capacitance at the summing node, which cost the margin in attempts 1
 and 2. A 20 um lead capacitor over-compensated it (52 to 53 deg); 15 um with a larger Miller
-capacitor holds 65.7 deg. Attempt 3 is the circuit.
+capacitor holds 65.7 deg. Attempt 3 is the circuit, with its compensation retuned once stage
+1 was drawn (below).
 
 ## Ten microamps from the input pins in power-down
 
@@ -124,7 +125,8 @@ In power-down the macro drew 9.3 uA (tt) to 10.6 uA (ff_hot) from the input sour
 vcm sense and through Rin, Rinj and the reset switches into the three CMFB dividers, though its
 own vdd drew well under a nanoamp. The pd bench did not see it, because it measured vdd
 alone. An NMOS switch at the foot of the vcm sense and of each divider now opens in
-power-down, and the bench adds the current from the input source: 1.0 to 2.0 nA at 85 C.
+power-down, and the bench adds the current from the input source: 1.0 to 2.0 nA at 85 C on
+the schematic (signoff sim pd at the three corners), 1.2 to 2.2 nA with stage 1 extracted.
 
 ## The integrator's common mode after a wake at ss_cold
 
@@ -139,7 +141,7 @@ its summing nodes pulled down through C, and its CMFB cannot lift them, because 
 differential-pair CMFB can only give its loads twice their nominal current. The integrating
 capacitors are left holding a common-mode charge (sump 0.68 V, srvp 0.36 V at 2.4 us) that
 bleeds away through R (63 k at 30 dB, so four times slower than at 0 dB) while OTA3's tail has
-only 80 mV. The output meanwhile sits near 1 V differential, which is the second excursion.
+only 80 mV (figures from wake runs at ss_cold on the schematic, traced outside CI). The output meanwhile sits near 1 V differential, which is the second excursion.
 The wake row is met (1.93 us with stage 1 extracted), and the excursion is explained but not
 removed. What was tried:
 
@@ -161,7 +163,7 @@ removed. What was tried:
 Stage 2's differential margin at its 0 dB code was 57.0 deg at ff_hot and 52.3 deg at ss,
 -40 C, 1.62 V with low R and C, where the Miller capacitor is smallest and the pair fastest.
 A 0.8 pF Miller capacitor (was 0.55 pF) and a 6.5 um lead capacitor (was 6 um) give 62.1 to
-73.8 deg over the three corners and the four crossings. Stage 1's new output common mode
+73.8 deg over the three corners and the four crossings (signoff sim loop_s2, schematic). Stage 1's new output common mode
 (20 mV higher) had cut stage 2's tail to 148 mV at ss_cold, so its pair grew from W 150 to
 175, which restores 156 mV.
 
@@ -194,8 +196,9 @@ summing node and 130 fF at each x node. A 32 um Miller capacitor would have rest
 the kit's MIM generator stops at 30 um, and the LVS check then read 900 um2 against the
 schematic's 1024. The Miller capacitor is now the largest single MIM (30 um), the Rf1 lead
 capacitor 17 um (was 15) and the nulling resistor 1.5 k (L 4, was 2), which moves its zero
-below the output pole: 67.6 deg at ff_hot and 64 deg at the crossing, extracted, with the
-bandwidth at 3.5 MHz or more at the three corners.
+below the output pole: 67.6 deg at ff_hot and 64 deg at the crossing, extracted from the first
+layout (681 x 182 um, signoff sim loop_s1 and bw), with the bandwidth at 3.5 MHz or more at
+the three corners. The compact layout gives 70.2 and 66.8 deg (the README's sign-off run).
 
 ## rs_stage1 layout: metal2 notches at the quad's straps
 
