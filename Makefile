@@ -6,6 +6,9 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 PYTHON    ?= python3
+KIT_VERILOG_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_VERILOG       := $(KIT_VERILOG_DIR)/primitives.v $(KIT_VERILOG_DIR)/sky130_fd_sc_hd.v
+KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
 CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
 
@@ -24,9 +27,10 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 	@! grep -q '\bnet[0-9]' $@ || { echo "netlist of $* has an unnamed net"; rm -f $@; exit 1; }
 
+# rs_seq with the kit's own Verilog of its clock gate
 build/rs_seq.vvp: rtl/rs_seq.sv
 	@mkdir -p build
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall $(KIT_VERILOG_FLAGS) -s rs_seq -o $@ $< $(KIT_VERILOG)
 
 test: all
 	$(PYTHON) -m pytest -q tests

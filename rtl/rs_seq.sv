@@ -4,7 +4,8 @@
 // the servo in acquisition for acq_cycles clocks (0 counts as 1), then switches it to receive
 // and raises ready. A new gain code, clamped to 5 and taken only after two equal synchronised
 // samples, restarts acquisition; a falling en returns to power-down at the next edge.
-// In power-down only the en synchroniser sees the clock, so the block draws leakage only.
+// Every flop sits behind the kit's clock gate, opened by the raw en or by the running state,
+// so in power-down only the gate's own clock pin toggles.
 module rs_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,9 +21,20 @@ module rs_seq (
 
     localparam logic [2:0] MAX_CODE = 3'd5;
 
-    // en synchroniser, always clocked
-    logic en_meta, en_sync;
-    always_ff @(posedge clk or negedge rst_n) begin
+    // clock gate
+    // The gate stays open while either synchroniser stage still holds a 1, so that an en
+    // pulse too short to reach the state machine drains out before the clock stops.
+    logic en_meta, en_sync, gate_enable, gclk;
+    assign gate_enable = en | en_meta | en_sync | ~pd;
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(gate_enable),
+        .GCLK(gclk)
+    );
+
+    // en synchroniser
+    always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             en_meta <= 1'b0;
             en_sync <= 1'b0;
@@ -31,14 +43,6 @@ module rs_seq (
             en_sync <= en_meta;
         end
     end
-
-    // clock gate: runs while enabled and for the one edge that enters power-down
-    logic gate_enable, gate_open, gclk;
-    assign gate_enable = en_sync | ~pd;
-    always_latch begin
-        if (!clk) gate_open = gate_enable;
-    end
-    assign gclk = clk & gate_open;
 
     // gain synchroniser with the clamp applied before any comparison
     logic [2:0] gain_meta, gain_sync, gain_prev;
