@@ -12,7 +12,7 @@ KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
 CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
 
-.PHONY: all netlists seq layout layout-png test signoff crossings clean
+.PHONY: all netlists seq layout layout-png plots test signoff crossings clean
 
 all: netlists seq layout
 
@@ -59,3 +59,7 @@ build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
 
 layout-png: build/layout/rs_stage1.gds
 	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png
+
+# the datasheet's curves, from the last whole sign-off run in build/signoff, and the layout
+plots: layout-png
+	$(PYTHON) doc/plots.py build/signoff/reckon_servo

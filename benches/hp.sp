@@ -7,11 +7,16 @@ Vsig sig 0 DC 30m AC 1
 
 .control
 save outp outn
+* every code's response goes to one file for the datasheet's plots
+set wr_singlescale
+set appendwrite
 let code = 0
 while code < 6
   alter vcode dc = $&code
-  ac dec 40 1k 1meg
+  ac dec 40 1k 20meg
   let vd = v(outp) - v(outn)
+  let gain_db = vdb(vd)
+  wrdata hp_curves.dat gain_db
   meas ac g_ref find vdb(vd) at=200k
   let level = g_ref - 3
   meas ac f_c when vdb(vd)=$&level rise=1

@@ -84,3 +84,18 @@ def test_loop_with_positive_feedback_reads_no_margin(tmp_path):
     figures, log = run_case(tmp_path, "loop_case.sp", swap)
     margin = figures.get("pm_dm_deg", [None])[0]
     assert margin is None or margin < 0, log
+
+
+def test_range_finds_each_edge_with_its_sign(tmp_path):
+    # outputs differ by 4 (|v| - knee): 20 mV is reached 5 mV past each knee
+    figures, log = run_case(tmp_path, "range_case.sp")
+    assert figures["range_pos_mv"] == [pytest.approx(55.0, abs=2.0)], log
+    assert figures["range_neg_mv"] == [pytest.approx(-85.0, abs=2.0)], log
+
+
+def test_range_is_zero_for_an_offset_already_outside(tmp_path):
+    def offset(text):
+        return text.replace("Bp outp 0 V = 0.6", "Bp outp 0 V = 0.63")
+    figures, log = run_case(tmp_path, "range_case.sp", offset)
+    assert figures["range_pos_mv"] == [pytest.approx(0.0, abs=1e-9)], log
+    assert figures["range_neg_mv"] == [pytest.approx(0.0, abs=1e-9)], log

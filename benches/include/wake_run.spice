@@ -20,5 +20,12 @@ let vsd3 = vdd_level - v(xdut.xcore.xsv.tail)
 let started = time gt (t_en + 0.5u)
 let tail3_vsd_min_mv = vecmin(vsd3 * started + 10 * (1 - started)) * 1e3
 echo "tail3_vsd_min_mv = $&tail3_vsd_min_mv"
+
+* output transient for the datasheet's plots
+let vout = v(outp) - v(outn)
+let vout_ref = v(outp_ref) - v(outn_ref)
+let ready = v(seq_ready)
+set wr_singlescale
+wrdata wake.dat vout vout_ref ready
 .endc
 .include $ROOT/benches/include/settle.spice
