@@ -12,7 +12,7 @@ KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
 CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
 
-.PHONY: all netlists seq layout layout-png test signoff crossings clean
+.PHONY: all netlists seq layout layout-png test signoff crossings clean seq-tb seq-reset
 
 all: netlists seq layout
 
@@ -59,3 +59,22 @@ build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
 
 layout-png: build/layout/rs_stage1.gds
 	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png
+
+# rs_seq's own benches in Icarus, run by signoff's seq_tb and seq_reset; the tests point
+# SEQ_RTL and SEQ_MODEL at altered copies and OUT at their own folders
+
+SEQ_RTL   := rtl/rs_seq.sv
+SEQ_MODEL := model/rs_model.sv
+OUT       := build/tb
+
+seq-tb:
+	@mkdir -p $(OUT)
+	iverilog -g2012 -Wall $(KIT_VERILOG_FLAGS) -s rs_seq_tb -o $(OUT)/rs_seq_tb.vvp \
+	  tb/rs_seq_tb.sv $(SEQ_RTL) $(SEQ_MODEL) $(KIT_VERILOG)
+	vvp -n $(OUT)/rs_seq_tb.vvp
+
+seq-reset:
+	@mkdir -p $(OUT)
+	iverilog -g2012 -Wall $(KIT_VERILOG_FLAGS) -s rs_seq_reset -o $(OUT)/rs_seq_reset.vvp \
+	  tb/rs_seq_reset.sv $(SEQ_RTL) $(KIT_VERILOG)
+	vvp -n $(OUT)/rs_seq_reset.vvp
