@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
-// Wake-up sequencer of the reckon-servo channel. A rising en releases power-down and holds
-// the servo in acquisition for acq_cycles clocks (0 counts as 1), then switches it to receive
-// and raises ready. A new gain code, clamped to 5 and taken only after two equal synchronised
-// samples, restarts acquisition; a falling en returns to power-down at the next edge.
+// Wake-up sequencer of the reckon-servo channel. A rising en releases power-down at the
+// synchronised gain code and holds the servo in acquisition for acq_cycles clocks (0 counts
+// as 1), then switches it to receive and raises ready. A new gain code, clamped to 5 and taken
+// only after two equal synchronised samples, restarts acquisition at the new gain; a falling
+// en returns to power-down at the next edge.
 // Every flop sits behind the kit's clock gate, opened by the raw en or by the running state,
 // so in power-down only the gate's own clock pin toggles.
 module rs_seq (
@@ -61,38 +62,33 @@ module rs_seq (
     logic stable;
     assign stable = (gain_sync == gain_prev);
 
-    // Codes seen in the first edges after a wake are loaded without restarting acquisition,
-    // because the synchroniser still holds the value it had when the clock stopped.
-    logic [1:0] fresh;
-    logic [2:0] code;
+    // A wake loads the synchronised code as pd falls, and a change taken while running is
+    // loaded with the restart, so the gain lines move on the edge that starts the count and
+    // acquisition always lasts the programmed count at the code in use.
+    logic [2:0] code, next_code;
     logic [7:0] count;
     logic [7:0] target;
-    logic       take;
-    assign target = (acq_cycles == 8'd0) ? 8'd1 : acq_cycles;
-    assign take   = stable && (gain_sync != code);
+    logic       wake, take;
+    assign target    = (acq_cycles == 8'd0) ? 8'd1 : acq_cycles;
+    assign wake      = en_sync && pd;
+    assign take      = en_sync && !pd && stable && (gain_sync != code);
+    assign next_code = (wake || take) ? gain_sync : code;
 
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             pd    <= 1'b1;
             acq   <= 1'b1;
             ready <= 1'b0;
-            fresh <= 2'd0;
             code  <= 3'd0;
             count <= 8'd0;
-        end else if (!en_sync) begin
-            pd    <= 1'b1;
-            acq   <= 1'b1;
-            ready <= 1'b0;
-        end else if (pd) begin
-            pd    <= 1'b0;
-            acq   <= 1'b1;
-            ready <= 1'b0;
-            fresh <= 2'd3;
-            count <= 8'd1;
         end else begin
-            if (fresh != 2'd0) fresh <= fresh - 2'd1;
-            if (take) code <= gain_sync;
-            if (take && fresh == 2'd0) begin
+            code <= next_code;
+            if (!en_sync) begin
+                pd    <= 1'b1;
+                acq   <= 1'b1;
+                ready <= 1'b0;
+            end else if (wake || take) begin
+                pd    <= 1'b0;
                 acq   <= 1'b1;
                 ready <= 1'b0;
                 count <= 8'd1;
@@ -113,7 +109,7 @@ module rs_seq (
             g1 <= 4'b0001;
             g2 <= 1'b0;
         end else begin
-            case (code)
+            case (next_code)
                 3'd0:    begin g1 <= 4'b0001; g2 <= 1'b0; end
                 3'd1:    begin g1 <= 4'b0010; g2 <= 1'b0; end
                 3'd2:    begin g1 <= 4'b0100; g2 <= 1'b0; end

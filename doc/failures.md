@@ -214,3 +214,25 @@ from both ends, so its far-end metal3 lead ran under the bottom plate and joined
 dummies of Rinj are now bars of its own array, vss at the near end and joined to each other
 by a metal2 jumper at the far end, which LVS merges and drops as a shorted pair. Nothing of
 theirs runs on metal3 under the capacitors.
+
+## rs_seq's gain lines a clock or two behind its code
+
+The sequencer's bench (tb/rs_seq_tb.sv, 216 failed checks) found that g1 and g2 were
+registered from the code register, so they moved a clock after the code and after acq had
+risen, and acquisition at a new code lasted 55 of 56 programmed clocks. A code changed during
+power-down was loaded only at the second edge after pd fell, so the wake spent two clocks at
+the old code. With 1 cycle programmed, a code changed during power-down, or in the first four
+clocks after en, reached the switches after ready had risen, with no acquisition at the new
+gain at all. Part of that came from the three edges after a wake in which a taken change did
+not restart acquisition, although only the first of them could still see a stale
+synchroniser value. The lines are now decoded from the next code, so they move on the edge
+that loads it, and a wake loads the synchronised code as pd falls, which leaves no stale value
+to skip. ready still comes 56 clocks after pd falls.
+
+## Every output unknown in the sequencer's benches
+
+The first runs of both Icarus benches read every output as unknown, and the reset test's
+known-answer case counted 231 unknown bits where 105 were expected. Icarus 13 returns 1 from $isunknown of a
+concatenation, and misreads a bit select or $countones of an array element when the indices
+are variables. The benches now copy such values into a plain variable before a system
+function looks at them.
