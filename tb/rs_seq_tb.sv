@@ -101,6 +101,15 @@ module rs_seq_tb;
     always @(g1 or g2)      begin t_lines = $realtime; line_changes++; end
     always @(posedge clk)   t_clk = $realtime;
 
+    // largest output since the last wake
+    real acquisition_peak = 0.0;
+    always begin
+        #(1.0);
+        if (pd) acquisition_peak = 0.0;
+        else if (vout > acquisition_peak) acquisition_peak = vout;
+        else if (-vout > acquisition_peak) acquisition_peak = -vout;
+    end
+
     logic [4:0] lines_at_wake;
     always @(negedge pd) begin
         #(LOOK);
@@ -316,7 +325,6 @@ module rs_seq_tb;
     real toggle_spans [11] = '{5.3, 1.2, 3.7, 2.4, 70.6, 1.1, 64.5, 3.2, 0.6, 2.9, 75.0};
 
     initial begin
-        real largest, smallest;
         logic [4:0] seen [$];
         int rises, readies, count;
 
@@ -350,14 +358,8 @@ module rs_seq_tb;
 
         // the offset shows at the output before the servo removes it
         case_name = "offset before the servo";
-        after_edge(20.0);
-        en = 1'b1;
-        #(500.0);
-        output_range(300, largest, smallest);
-        check(largest > 0.1 || smallest < -0.1,
-              $sformatf("output only %0.1f to %0.1f mV early in acquisition", smallest * 1.0e3, largest * 1.0e3));
-        wait_ready(60);
-        expect_settled(56);
+        wake(8'd56, 20.0, 1'b1);
+        check(acquisition_peak > 0.1, $sformatf("output only %0.1f mV during acquisition", acquisition_peak * 1.0e3));
 
         // changes of code in receive and during acquisition
         case_name = "change 5 to 2 in receive";

@@ -69,7 +69,7 @@ def test_reset_fails_on_a_garbled_design(tmp_path):
 def test_bench_passes_the_design(tmp_path):
     result, figures = run_bench(tmp_path, "seq-tb")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures == {"checks": 39786, "failures": 0}, result.stdout
+    assert figures == {"checks": 39794, "failures": 0}, result.stdout
 
 
 def test_bench_finds_gain_lines_a_clock_late(tmp_path):
