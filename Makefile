@@ -1,5 +1,5 @@
 # reckon-servo build: netlists from the xschem schematics, the sequencer compiled for
-# ngspice's d_cosim, stage 1's layout, and the project's own tests.
+# ngspice's d_cosim and mapped onto the kit's cells, stage 1's layout, and the project's own tests.
 
 CELLS     := rs_bias rs_stage1 rs_stage2 rs_servo
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -9,15 +9,18 @@ PYTHON    ?= python3
 KIT_VERILOG_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_VERILOG       := $(KIT_VERILOG_DIR)/primitives.v $(KIT_VERILOG_DIR)/sky130_fd_sc_hd.v
 KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
+KIT_CELLS         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
 
-.PHONY: all netlists seq layout layout-png test signoff crossings clean
+.DELETE_ON_ERROR:
+.PHONY: all netlists seq cells layout layout-png test signoff crossings clean
 
-all: netlists seq layout
+all: netlists seq cells layout
 
 netlists: $(NETLISTS)
 seq: build/rs_seq.vvp
+cells: build/seq/rs_seq_cells.spice build/seq/liberty_power.txt
 
 # xschem needs its user folder even with an empty HOME, and its exit status says nothing
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
@@ -31,6 +34,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 build/rs_seq.vvp: rtl/rs_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall $(KIT_VERILOG_FLAGS) -s rs_seq -o $@ $< $(KIT_VERILOG)
+
+# rs_seq mapped by Yosys alone, for the power-down bench: benches share no results, so it
+# never reads the flow's netlist
+build/seq/rs_seq_cells.v: rtl/rs_seq.sv flow/synth.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c flow/synth.tcl
+
+build/seq/rs_seq_cells.spice: build/seq/rs_seq_cells.v flow/seq_cells.py
+	$(PYTHON) flow/seq_cells.py spice $< --kit-spice $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice \
+	  --liberty $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --out $@
+
+# Liberty's leakage and clock-pin energy of those cells, fast and hot, with the bench's clock
+# (1 ns edges, so 0.6 ns from 20 to 80 %)
+LIBERTY_POWER := --liberty $(KIT_CELLS)/lib/sky130_fd_sc_hd__ff_100C_1v95.lib --frequency 16e6 --transition 0.6
+
+build/seq/liberty_power.txt: build/seq/rs_seq_cells.v flow/seq_cells.py
+	$(PYTHON) flow/seq_cells.py power $< $(LIBERTY_POWER) > $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -59,3 +79,4 @@ build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
 
 layout-png: build/layout/rs_stage1.gds
 	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png
+
