@@ -14,7 +14,7 @@ CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists seq cells layout layout-png test signoff crossings clean
+.PHONY: all netlists seq cells layout layout-png test signoff crossings flow clean
 
 all: netlists seq cells layout
 
@@ -80,3 +80,11 @@ build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
 layout-png: build/layout/rs_stage1.gds
 	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png
 
+# rs_seq routed by the stock OpenROAD flow, outside CI's build (the flow bench runs it again),
+# with the Liberty's figures for the routed cells
+flow:
+	@mkdir -p build
+	tclsh flow/flow.tcl build/flow
+	$(PYTHON) flow/seq_cells.py power build/flow/results/sky130hd/rs_seq/base/6_final.v \
+	  $(LIBERTY_POWER) > build/flow/liberty_power.txt
+	@grep -v '^#' build/flow/liberty_power.txt
