@@ -214,3 +214,26 @@ from both ends, so its far-end metal3 lead ran under the bottom plate and joined
 dummies of Rinj are now bars of its own array, vss at the near end and joined to each other
 by a metal2 jumper at the far end, which LVS merges and drops as a shorted pair. Nothing of
 theirs runs on metal3 under the capacitors.
+
+## The clock gate's charge per cycle moved with the time step
+
+With rs_seq on the kit's cells in the pd bench, the energy that the clock gate
+(sky130_fd_sc_hd__dlclkp_1) takes from its supply at each 16 MHz cycle read 12.9 to 20.9 fJ
+at tt, 1.8 V, 85 C, depending only on the largest time step (0.05 to 1 ns) in a one-cell deck
+run with ngspice alone. The kit's cell netlists carry no junction areas, so the latch's inner
+nodes hold almost no charge, and ngspice's default charge tolerance (1e-14 C) is as large as
+what each edge moves. With reltol = 1e-4 and chgtol = 1e-17 the energy is 14.8 fJ at every
+step from 0.05 to 10 ns, within 0.2 %, and the pd deck now sets both.
+
+## A pd run with the logic took eight minutes
+
+The first pd deck with the logic ran 2 us with a largest step of 1 ns and took 3.5 min at tt,
+and 8.2 min once it had the tolerances above (1.25 us, signoff sim). A 400 ns run with a
+0.1 ns print step and no largest step still took 5.4 min, because ngspice then caps its step
+at the print step (5,422 points). Building the circuit also takes about 2 min before the first
+point, most of it for the 1,464 transistors of the logic (ngspice alone: 16 s for the macro,
+56 s for the logic, 127 s for both). The macro sits at its power-down operating point from
+t = 0 (its supply and input currents at the first point equal their averages to four digits),
+so the deck now releases reset at 40 ns and averages over two whole clock periods from 125 to
+250 ns, with a 1 ns print step and a 5 ns largest step. A run then takes 1.4 to 3 min with two
+runs side by side.
