@@ -1,46 +1,46 @@
 `timescale 1ns / 1ps
 
-// Timed real-number model of the reckon-servo channel. Two inverting stages, each a gain and
-// one pole per code with a slew limit and output limiting, and the servo integrator that
-// injects into stage 1's virtual grounds through Rinj:
-//   v1' = (-(a1 vin + kinj vsrv) - v1) / tau1,  v2' = (-a2 v1 - v2) / tau2,  vsrv' = -v2 / (R C)
-// so the loop gain is a2 kinj / (s R C) with kinj = Rf1 / Rinj. The state advances on a fixed
-// step (dt_ns) by explicit integration; each pole uses its exact step response, which stays
-// stable for any pole. Parameters come from the file named by +model_params=FILE (one
-// "name value" a line, times in s, frequencies in Hz, voltages in V); without it the model
-// keeps the nominal values of the design equations.
+// Timed real-number model of the reckon-servo channel, two inverting stages and the servo
+// integrator that feeds stage 1's summing nodes through Rinj. Each block is a gain with one
+// pole, and the stages also slew and limit; the state advances on a fixed step of dt_ns by
+// explicit integration, with each pole taken by its exact step response. Parameters come
+// from the file named by +model_params=FILE, one "name value" a line in volts, seconds and
+// hertz; without it the model keeps the nominal values of the design equations.
 module rs_model (
     input  logic       pd,
     input  logic       acq,
     input  logic [3:0] g1,
     input  logic       g2,
-    input  real        vin,
-    output real        vout
+    input  real        vin,    // differential input at the pins, V, offset included
+    output real        vout    // differential output, V
 );
 
     localparam real PI = 3.14159265358979;
+    localparam real NO_SLEW = 1.0e30;
 
-    // parameters, nominal
-    real dt_ns      = 1.0;
-    real a1 [4]     = '{1.0, 1.995, 3.981, 7.943};
-    real fp1 [4]    = '{12.0e6, 9.0e6, 6.0e6, 4.0e6};
-    real a2 [2]     = '{1.0, 3.981};
-    real fp2 [2]    = '{12.0e6, 5.0e6};
-    real kinj       = 0.5;
-    real tau_acq [2] = '{15.92e3 * 10.0e-12, 63.37e3 * 10.0e-12};
-    real tau_rx [2]  = '{530.5e3 * 10.0e-12, 2.112e6 * 10.0e-12};
-    real swing1     = 1.2;
-    real swing2     = 1.2;
-    real swing_srv  = 1.2;
-    real slew1      = 10.0e6;
-    real slew2      = 10.0e6;
-    real t_start    = 300.0e-9;
-    real step_rx    = 0.0;
-    real vout_pd    = 0.0;
-    real polarity   = 1.0;
+    // parameters at their nominal values
+    real dt_ns        = 1.0;
+    real a1 [4]       = '{1.0, 1.995, 3.981, 7.943};      // Rf1 / Rin1, per g1
+    real fp1 [4]      = '{12.0e6, 10.0e6, 7.5e6, 5.0e6};
+    real a2 [2]       = '{1.0, 3.981};                    // Rf2 / Rin2, per g2
+    real fp2 [2]      = '{15.0e6, 6.5e6};
+    real kinj         = 0.5;                              // Rf1 / Rinj
+    real tau_acq [2]  = '{15.92e3 * 10.0e-12, 63.37e3 * 10.0e-12};   // R C, per g2
+    real tau_rx [2]   = '{530.5e3 * 10.0e-12, 2.112e6 * 10.0e-12};
+    real fp_acq [2]   = '{5.0e6, 5.0e6};                  // integrator's excess lag
+    real fp_rx [2]    = '{5.0e6, 5.0e6};
+    real a0_int       = 1350.0;                           // OTA3's loaded DC gain
+    real swing1       = 1.6;
+    real swing2       = 1.6;
+    real swing_srv    = 0.8;
+    real slew1        = 50.0e6;
+    real slew2        = 30.0e6;
+    real t_start      = 0.5e-6;
+    real step_rx      = 0.0;
+    real vout_pd      = 0.0;
 
     // state
-    real v1 = 0.0, v2 = 0.0, vsrv = 0.0;
+    real v1 = 0.0, v2 = 0.0, integral = 0.0, vsrv = 0.0;
     real t_up = 0.0;
     logic acq_last = 1'b1;
 
@@ -66,6 +66,11 @@ module rs_model (
         else if (name == "tau_acq_1") tau_acq[1] = value;
         else if (name == "tau_rx_0") tau_rx[0] = value;
         else if (name == "tau_rx_1") tau_rx[1] = value;
+        else if (name == "fp_acq_0") fp_acq[0] = value;
+        else if (name == "fp_acq_1") fp_acq[1] = value;
+        else if (name == "fp_rx_0") fp_rx[0] = value;
+        else if (name == "fp_rx_1") fp_rx[1] = value;
+        else if (name == "a0_int") a0_int = value;
         else if (name == "swing1") swing1 = value;
         else if (name == "swing2") swing2 = value;
         else if (name == "swing_srv") swing_srv = value;
@@ -74,7 +79,6 @@ module rs_model (
         else if (name == "t_start") t_start = value;
         else if (name == "step_rx") step_rx = value;
         else if (name == "vout_pd") vout_pd = value;
-        else if (name == "polarity") polarity = value;
         else $fatal(1, "rs_model: unknown parameter %s", name);
     endfunction
 
@@ -94,7 +98,7 @@ module rs_model (
         end
     end
 
-    // one pole with a slew limit and output limiting
+    // one pole, then a slew limit and output limiting
     function automatic real follow(input real v, input real target, input real f_pole,
                                    input real slew, input real limit, input real dt);
         real step;
@@ -118,7 +122,7 @@ module rs_model (
 
     // time step
     always begin
-        real dt, tau, target1, target2;
+        real dt, tau, f_int;
         int  code1, code2;
         #(dt_ns);
         dt = dt_ns * 1.0e-9;
@@ -126,32 +130,35 @@ module rs_model (
         code2 = (g2 === 1'b1) ? 1 : 0;
 
         if (pd !== 1'b0) begin
-            // power-down: outputs at their pd level, C reset
+            // power-down, C reset
             v1 = 0.0;
             v2 = 0.0;
+            integral = 0.0;
             vsrv = 0.0;
             t_up = 0.0;
             acq_last = 1'b1;
             vout = vout_pd;
         end else if (t_up < t_start) begin
-            // start-up delay after the fall of pd
+            // start-up after pd falls, common mode recovering
             t_up = t_up + dt;
             vout = vout_pd;
         end else begin
-            // switch step as the servo leaves acquisition
-            if (acq_last === 1'b1 && acq === 1'b0) vsrv = vsrv + step_rx;
+            // charge of the tap switches as acquisition ends
+            if (acq_last === 1'b1 && acq === 1'b0) integral = integral + step_rx;
             acq_last = acq;
 
-            target1 = -(a1[code1] * vin + kinj * vsrv);
-            v1 = follow(v1, target1, fp1[code1], slew1, swing1, dt);
-            target2 = -a2[code2] * v1;
-            v2 = follow(v2, target2, fp2[code2], slew2, swing2, dt);
+            // stage 1: v1 = -(a1 vin + kinj vsrv), stage 2: v2 = -a2 v1
+            v1 = follow(v1, -(a1[code1] * vin + kinj * vsrv), fp1[code1], slew1, swing1, dt);
+            v2 = follow(v2, -a2[code2] * v1, fp2[code2], slew2, swing2, dt);
 
-            tau = (acq === 1'b0) ? tau_rx[code2] : tau_acq[code2];
-            vsrv = vsrv - v2 * dt / tau;
-            if (vsrv > swing_srv) vsrv = swing_srv;
-            if (vsrv < -swing_srv) vsrv = -swing_srv;
-            vout = polarity * v2;
+            // integrator: R C d(vsrv)/dt = -(v2 + vsrv / a0_int)
+            tau   = (acq === 1'b0) ? tau_rx[code2] : tau_acq[code2];
+            f_int = (acq === 1'b0) ? fp_rx[code2] : fp_acq[code2];
+            integral = integral - (v2 + integral / a0_int) * dt / tau;
+            if (integral > swing_srv) integral = swing_srv;
+            if (integral < -swing_srv) integral = -swing_srv;
+            vsrv = follow(vsrv, integral, f_int, NO_SLEW, swing_srv, dt);
+            vout = v2;
         end
     end
 

@@ -1,0 +1,189 @@
+#!/usr/bin/env tclsh
+# Command bench of the real-number model at one corner: block runs of the channel, the
+# model's parameters, the model's wake in Icarus with rs_seq, the transistors' wake, and
+# their agreement.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+    if {![info exists env($name)]} {
+        puts stderr "model bench: $name is not set"
+        exit 1
+    }
+}
+set blocks_only [expr {[info exists env(MODEL_BLOCKS_ONLY)] && $env(MODEL_BLOCKS_ONLY)}]
+set kit_verilog [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+set vin 30.0e-3
+set t_en 1.0e-6
+
+# A deck's includes are copied in with $ROOT spelled out, as signoff does for its own
+# decks, because d_cosim's sim_args would otherwise keep $ROOT unexpanded.
+proc flatten {file} {
+    global root
+    set channel [open $file r]
+    set text [string map [list {$ROOT} $root] [read $channel]]
+    close $channel
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
+            append result "* $line\n" [flatten $path]
+        } else {
+            append result $line \n
+        }
+    }
+    return $result
+}
+
+proc write_deck {name title parameters body} {
+    global env
+    set channel [open $name.sp w]
+    puts $channel $title
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    foreach {parameter value} $parameters {
+        puts $channel ".param $parameter=$value"
+    }
+    puts -nonewline $channel [flatten $body]
+    puts $channel ".end"
+    close $channel
+}
+
+proc run_ngspice {name} {
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+        error "ngspice $name failed: $message"
+    }
+    set channel [open $name.log r]
+    set log [read $channel]
+    close $channel
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small} $line]} {
+            error "ngspice $name: $line"
+        }
+    }
+    return [measure::figures $name.log]
+}
+
+proc write_parameters {file parameters} {
+    set channel [open $file w]
+    dict for {name value} $parameters {
+        puts $channel "$name $value"
+    }
+    close $channel
+}
+
+# runs the model's wake top and returns the final value it prints
+proc run_model {wave parameter_file args} {
+    if {[catch {exec vvp -n model_wake.vvp +model_params=$parameter_file +wave=$wave {*}$args} output]} {
+        error "model run failed: $output"
+    }
+    if {![regexp {final = (\S+)} $output -> final] || ![string is double -strict $final]} {
+        error "model run printed no final value: $output"
+    }
+    return $final
+}
+
+proc waveform {file} {
+    set columns [measure::columns $file]
+    return [list [measure::column $columns time] [measure::column $columns vout]]
+}
+
+if {[catch {
+    cd $env(SIGNOFF_DIR)
+    set channel [open .spiceinit w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $channel
+
+    # block runs
+    write_deck blocks "model: block runs at $env(SIGNOFF_CORNER)" {} $root/model/blocks.spice
+    set figures [run_ngspice blocks]
+    proc fig {name} {
+        upvar figures figures
+        return [measure::figure $figures $name]
+    }
+
+    # parameters, each stage per code and the integrator per mode and stage-2 code
+    set parameters [dict create]
+    foreach index {0 1 2 3} code {0 1 4 5} {
+        dict set parameters a1_$index [fig a1_rx$code]
+        dict set parameters fp1_$index [fig fp1_rx$code]
+    }
+    foreach index {0 1} code {0 5} {
+        dict set parameters a2_$index [fig a2_rx$code]
+        dict set parameters fp2_$index [fig fp2_rx$code]
+        dict set parameters tau_acq_$index [fig tau_acq$code]
+        dict set parameters tau_rx_$index [fig tau_rx$code]
+        dict set parameters fp_acq_$index [fig fp_int_acq$code]
+        dict set parameters fp_rx_$index [fig fp_int_rx$code]
+    }
+    set vsrv_dc [fig vsrv_dc]
+    set vout_dc [fig vout_dc]
+    dict set parameters kinj [expr {-([fig v1_dc] + [fig a1_rx5] * [fig vin_dc]) / $vsrv_dc}]
+    dict set parameters a0_int [expr {-$vsrv_dc / $vout_dc}]
+    foreach name {swing1 swing2 swing_srv slew1 slew2 vout_pd step_rx} {
+        dict set parameters $name [fig $name]
+    }
+
+    # The start-up delay lines the model up with the transistors' power-down-to-active
+    # run: both cross half the amplified offset at the same time after pd falls.
+    set iverilog_flags [list -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1]
+    if {[catch {exec iverilog {*}$iverilog_flags -s rs_model_wake -o model_wake.vvp \
+                    $root/model/rs_model_wake.sv $root/model/rs_model.sv $root/rtl/rs_seq.sv \
+                    $kit_verilog/primitives.v $kit_verilog/sky130_fd_sc_hd.v} message]} {
+        error "iverilog failed: $message"
+    }
+    set half [expr {0.5 * [dict get $parameters a1_3] * [dict get $parameters a2_1] * $vin}]
+    set t_pd 20.5e-9
+    lassign [waveform start.dat] times values
+    set t_cross [measure::crossing $times $values $half $t_pd]
+    dict set parameters t_start 0.0
+    write_parameters start_params.txt $parameters
+    run_model start_model.dat start_params.txt +static_start +t_stop=1200
+    lassign [waveform start_model.dat] times values
+    set t_cross_model [measure::crossing $times $values $half $t_pd]
+    set t_start [expr {$t_cross - $t_cross_model}]
+    if {$t_start < 0} {
+        error "the model crosses half the offset later than the transistors"
+    }
+    dict set parameters t_start $t_start
+    write_parameters model_params.txt $parameters
+
+    if {!$blocks_only} {
+        # the model's wake, then the transistors'
+        set final_model [run_model wake_model.dat model_params.txt]
+        lassign [waveform wake_model.dat] times values
+        set t_wake_model [measure::settle $times $values $final_model $t_en]
+
+        write_deck wake "model: transistor wake at $env(SIGNOFF_CORNER)" \
+            [list t_en 1u gain_code 5 t_stop 8.5u] $root/model/wake_tran.spice
+        run_ngspice wake
+        lassign [waveform wake.dat] times values
+        set t_wake_tran [measure::settle $times $values $vout_dc $t_en]
+        if {$t_wake_tran <= 0} {
+            error "the transistor output never left its final value"
+        }
+    }
+} message]} {
+    puts stderr "model bench: $message"
+    exit 1
+}
+
+# figures
+proc show {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+if {!$blocks_only} {
+    show wake_err_pct [expr {100.0 * ($t_wake_model - $t_wake_tran) / $t_wake_tran}]
+    show t_wake_model_us [expr {$t_wake_model * 1e6}]
+    show t_wake_tran_us [expr {$t_wake_tran * 1e6}]
+}
+foreach index {0 1} {
+    show tau_acq${index}_us [expr {[dict get $parameters tau_acq_$index] * 1e6}]
+    show tau_rx${index}_us [expr {[dict get $parameters tau_rx_$index] * 1e6}]
+}
+show t_start_us [expr {$t_start * 1e6}]
+show kinj [dict get $parameters kinj]
+show a0_int [dict get $parameters a0_int]
+show swing_out_v [dict get $parameters swing2]
+show slew_out_v_per_us [expr {[dict get $parameters slew2] * 1e-6}]
+show step_rx_uv [expr {[dict get $parameters step_rx] * 1e6}]
