@@ -14,7 +14,7 @@ Vg2 g2 code_g2 0
 Vsig sig 0 DC 30m AC 1 pwl(0 30m 1 30m)
 
 .control
-save outp outn xdut.o1p xdut.o1n xdut.srvp xdut.srvn sig
+save outp outn xdut.o1p xdut.o1n xdut.srvp xdut.srvn xdut.xcore.xsv.sump xdut.xcore.xsv.sumn sig
 
 * The 30 dB operating point in receive: the final value of a wake, the integrator's DC
 * gain, and the injection gain, since stage 1 holds a1 vin + kinj vsrv near zero there.
@@ -80,9 +80,12 @@ alter vacq pwl = [ 0 $&vdd_level 1 $&vdd_level ]
 alter vpd pwl = [ 0 $&vdd_level 20n $&vdd_level 21n 0 ]
 tran 1n 1.2u
 let vout = v(outp) - v(outn)
+let v1 = v(xdut.o1p) - v(xdut.o1n)
+let vsrv = v(xdut.srvp) - v(xdut.srvn)
+let vsum = v(xdut.xcore.xsv.sump) - v(xdut.xcore.xsv.sumn)
 set wr_singlescale
 set wr_vecnames
-wrdata start.dat vout
+wrdata start.dat vout v1 vsrv vsum
 let vout_pd = vout[0]
 echo "vout_pd = $&vout_pd"
 

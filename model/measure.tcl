@@ -83,31 +83,94 @@ proc measure::settle {times values final t_en {tolerance 0.02}} {
     return 0.0
 }
 
-# First time at or after t_from at which the value reaches level, rising for a positive
-# level and falling for a negative one, interpolated between samples
+# First time at or after t_from at which the value reaches level (from below for a positive
+# level, from above for a negative one), interpolated between samples
 proc measure::crossing {times values level {t_from 0.0}} {
     set sign [expr {$level < 0 ? -1.0 : 1.0}]
     set t_previous {}
     foreach t $times v $values {
-        set above [expr {$sign * $v >= $sign * $level}]
-        if {$t >= $t_from && $t_previous ne {}} {
-            if {$above && !$previous_above} {
-                return [expr {$t_previous + ($t - $t_previous) * ($level - $v_previous) / ($v - $v_previous)}]
+        if {$t < $t_from} {
+            continue
+        }
+        if {$sign * $v >= $sign * $level} {
+            if {$t_previous eq {}} {
+                return $t
             }
+            return [expr {$t_previous + ($t - $t_previous) * ($level - $v_previous) / ($v - $v_previous)}]
         }
-        if {$t >= $t_from} {
-            set t_previous $t
-            set v_previous $v
-            set previous_above $above
-        }
+        set t_previous $t
+        set v_previous $v
     }
     error "the value never reaches $level after $t_from"
+}
+
+# value of a sampled column at time t, interpolated
+proc measure::at {times values t} {
+    set t_previous {}
+    foreach t_sample $times v $values {
+        if {$t_sample >= $t} {
+            if {$t_previous eq {} || $t_sample == $t} {
+                return $v
+            }
+            return [expr {$v_previous + ($v - $v_previous) * ($t - $t_previous) / ($t_sample - $t_previous)}]
+        }
+        set t_previous $t_sample
+        set v_previous $v
+    }
+    error "no sample at $t"
+}
+
+# The end of the start-up in the power-down-to-active run (columns time, vout, v1, vsrv,
+# vsum): the time after pd falls at which the output reaches half the amplified offset,
+# and each state there as a fraction of its settled value, the integrator's as the voltage
+# across its capacitors (vsrv less its summing nodes' difference).
+proc measure::start_state {columns t_pd a1 a2 kinj vin} {
+    set times [column $columns time]
+    set vout_settled [expr {$a1 * $a2 * $vin}]
+    set t_cross [crossing $times [column $columns vout] [expr {0.5 * $vout_settled}] $t_pd]
+    set v1 [at $times [column $columns v1] $t_cross]
+    set vcap [expr {[at $times [column $columns vsrv] $t_cross] - [at $times [column $columns vsum] $t_cross]}]
+    return [dict create \
+        t_start [expr {$t_cross - $t_pd}] \
+        start_v1 [expr {-$v1 / ($a1 * $vin)}] \
+        start_vout 0.5 \
+        start_vsrv [expr {-$vcap * $kinj / ($a1 * $vin)}]]
+}
+
+# The model's parameters from the block runs' figures: stage 1 per g1 from codes 0, 1, 4
+# and 5, stage 2 and the integrator per g2 from codes 0 and 5. At the 30 dB operating point
+# stage 1 holds v1 = -(a1 vin + kinj vsrv), and the integrator vsrv = -a0_int vout.
+proc measure::parameters {figures} {
+    set result [dict create]
+    foreach index {0 1 2 3} code {0 1 4 5} {
+        dict set result a1_$index [figure $figures a1_rx$code]
+        dict set result fp1_$index [figure $figures fp1_rx$code]
+    }
+    foreach index {0 1} code {0 5} {
+        dict set result a2_$index [figure $figures a2_rx$code]
+        dict set result fp2_$index [figure $figures fp2_rx$code]
+        dict set result tau_acq_$index [figure $figures tau_acq$code]
+        dict set result tau_rx_$index [figure $figures tau_rx$code]
+        dict set result fp_acq_$index [figure $figures fp_int_acq$code]
+        dict set result fp_rx_$index [figure $figures fp_int_rx$code]
+    }
+    set vin [figure $figures vin_dc]
+    set v1 [figure $figures v1_dc]
+    set vsrv [figure $figures vsrv_dc]
+    set vout [figure $figures vout_dc]
+    dict set result kinj [expr {-($v1 + [figure $figures a1_rx5] * $vin) / $vsrv}]
+    dict set result a0_int [expr {-$vsrv / $vout}]
+    foreach name {swing1 swing2 swing_srv slew1 slew2 vout_pd step_rx} {
+        dict set result $name [figure $figures $name]
+    }
+    return $result
 }
 
 # command line, for the tests:
 #   tclsh measure.tcl settle FILE COLUMN FINAL T_EN
 #   tclsh measure.tcl crossing FILE COLUMN LEVEL T_FROM
-#   tclsh measure.tcl figures FILE
+#   tclsh measure.tcl parameters LOG
+#   tclsh measure.tcl start FILE T_PD A1 A2 KINJ VIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set command [lindex $argv 0]
     if {[catch {
@@ -126,13 +189,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts [measure::crossing [measure::column $columns $time_name] \
                           [measure::column $columns $name] $level $t_from]
             }
-            figures {
-                dict for {name value} [measure::figures [lindex $argv 1]] {
-                    puts "$name = $value"
+            start {
+                lassign [lrange $argv 1 end] file t_pd a1 a2 kinj vin
+                dict for {name value} [measure::start_state [measure::columns $file] $t_pd $a1 $a2 $kinj $vin] {
+                    puts "$name $value"
+                }
+            }
+            parameters {
+                dict for {name value} [measure::parameters [measure::figures [lindex $argv 1]]] {
+                    puts "$name $value"
                 }
             }
             default {
-                error "usage: measure.tcl settle|crossing|figures ..."
+                error "usage: measure.tcl settle|crossing|start|parameters ..."
             }
         }
     } message]} {

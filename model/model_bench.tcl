@@ -73,14 +73,19 @@ proc write_parameters {file parameters} {
 }
 
 # runs the model's wake top and returns the final value it prints
-proc run_model {wave parameter_file args} {
-    if {[catch {exec vvp -n model_wake.vvp +model_params=$parameter_file +wave=$wave {*}$args} output]} {
+proc run_model {wave parameter_file} {
+    if {[catch {exec vvp -n model_wake.vvp +model_params=$parameter_file +wave=$wave} output]} {
         error "model run failed: $output"
     }
     if {![regexp {final = (\S+)} $output -> final] || ![string is double -strict $final]} {
         error "model run printed no final value: $output"
     }
     return $final
+}
+
+proc fig {name} {
+    global figures
+    return [measure::figure $figures $name]
 }
 
 proc waveform {file} {
@@ -97,56 +102,21 @@ if {[catch {
     # block runs
     write_deck blocks "model: block runs at $env(SIGNOFF_CORNER)" {} $root/model/blocks.spice
     set figures [run_ngspice blocks]
-    proc fig {name} {
-        upvar figures figures
-        return [measure::figure $figures $name]
-    }
 
-    # parameters, each stage per code and the integrator per mode and stage-2 code
-    set parameters [dict create]
-    foreach index {0 1 2 3} code {0 1 4 5} {
-        dict set parameters a1_$index [fig a1_rx$code]
-        dict set parameters fp1_$index [fig fp1_rx$code]
-    }
-    foreach index {0 1} code {0 5} {
-        dict set parameters a2_$index [fig a2_rx$code]
-        dict set parameters fp2_$index [fig fp2_rx$code]
-        dict set parameters tau_acq_$index [fig tau_acq$code]
-        dict set parameters tau_rx_$index [fig tau_rx$code]
-        dict set parameters fp_acq_$index [fig fp_int_acq$code]
-        dict set parameters fp_rx_$index [fig fp_int_rx$code]
-    }
-    set vsrv_dc [fig vsrv_dc]
-    set vout_dc [fig vout_dc]
-    dict set parameters kinj [expr {-([fig v1_dc] + [fig a1_rx5] * [fig vin_dc]) / $vsrv_dc}]
-    dict set parameters a0_int [expr {-$vsrv_dc / $vout_dc}]
-    foreach name {swing1 swing2 swing_srv slew1 slew2 vout_pd step_rx} {
-        dict set parameters $name [fig $name]
-    }
+    # parameters, and the state that the start-up reaches
+    set parameters [measure::parameters $figures]
+    set t_pd 20.5e-9
+    set parameters [dict merge $parameters [measure::start_state [measure::columns start.dat] \
+        $t_pd [dict get $parameters a1_3] [dict get $parameters a2_1] [dict get $parameters kinj] \
+        [fig vin_dc]]]
+    write_parameters model_params.txt $parameters
 
-    # The start-up delay lines the model up with the transistors' power-down-to-active
-    # run: both cross half the amplified offset at the same time after pd falls.
     set iverilog_flags [list -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1]
     if {[catch {exec iverilog {*}$iverilog_flags -s rs_model_wake -o model_wake.vvp \
                     $root/model/rs_model_wake.sv $root/model/rs_model.sv $root/rtl/rs_seq.sv \
                     $kit_verilog/primitives.v $kit_verilog/sky130_fd_sc_hd.v} message]} {
         error "iverilog failed: $message"
     }
-    set half [expr {0.5 * [dict get $parameters a1_3] * [dict get $parameters a2_1] * $vin}]
-    set t_pd 20.5e-9
-    lassign [waveform start.dat] times values
-    set t_cross [measure::crossing $times $values $half $t_pd]
-    dict set parameters t_start 0.0
-    write_parameters start_params.txt $parameters
-    run_model start_model.dat start_params.txt +static_start +t_stop=1200
-    lassign [waveform start_model.dat] times values
-    set t_cross_model [measure::crossing $times $values $half $t_pd]
-    set t_start [expr {$t_cross - $t_cross_model}]
-    if {$t_start < 0} {
-        error "the model crosses half the offset later than the transistors"
-    }
-    dict set parameters t_start $t_start
-    write_parameters model_params.txt $parameters
 
     if {!$blocks_only} {
         # the model's wake, then the transistors'
@@ -158,7 +128,7 @@ if {[catch {
             [list t_en 1u gain_code 5 t_stop 8.5u] $root/model/wake_tran.spice
         run_ngspice wake
         lassign [waveform wake.dat] times values
-        set t_wake_tran [measure::settle $times $values $vout_dc $t_en]
+        set t_wake_tran [measure::settle $times $values [fig vout_dc] $t_en]
         if {$t_wake_tran <= 0} {
             error "the transistor output never left its final value"
         }
@@ -181,7 +151,7 @@ foreach index {0 1} {
     show tau_acq${index}_us [expr {[dict get $parameters tau_acq_$index] * 1e6}]
     show tau_rx${index}_us [expr {[dict get $parameters tau_rx_$index] * 1e6}]
 }
-show t_start_us [expr {$t_start * 1e6}]
+show t_start_us [expr {[dict get $parameters t_start] * 1e6}]
 show kinj [dict get $parameters kinj]
 show a0_int [dict get $parameters a0_int]
 show swing_out_v [dict get $parameters swing2]

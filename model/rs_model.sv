@@ -35,7 +35,10 @@ module rs_model (
     real swing_srv    = 0.8;
     real slew1        = 50.0e6;
     real slew2        = 30.0e6;
-    real t_start      = 0.5e-6;
+    real t_start      = 0.5e-6;                           // start-up, and the fractions
+    real start_v1     = 1.0;                              // of their settled values that
+    real start_vout   = 0.5;                              // the states reach by its end
+    real start_vsrv   = 0.0;
     real step_rx      = 0.0;
     real vout_pd      = 0.0;
 
@@ -77,6 +80,9 @@ module rs_model (
         else if (name == "slew1") slew1 = value;
         else if (name == "slew2") slew2 = value;
         else if (name == "t_start") t_start = value;
+        else if (name == "start_v1") start_v1 = value;
+        else if (name == "start_vout") start_vout = value;
+        else if (name == "start_vsrv") start_vsrv = value;
         else if (name == "step_rx") step_rx = value;
         else if (name == "vout_pd") vout_pd = value;
         else $fatal(1, "rs_model: unknown parameter %s", name);
@@ -142,6 +148,13 @@ module rs_model (
             // start-up after pd falls, common mode recovering
             t_up = t_up + dt;
             vout = vout_pd;
+            if (t_up >= t_start) begin
+                v1 = -start_v1 * a1[code1] * vin;
+                v2 = start_vout * a2[code2] * a1[code1] * vin;
+                integral = -start_vsrv * a1[code1] * vin / kinj;
+                vsrv = integral;
+                vout = v2;
+            end
         end else begin
             // charge of the tap switches as acquisition ends
             if (acq_last === 1'b1 && acq === 1'b0) integral = integral + step_rx;

@@ -3,9 +3,8 @@
 // The model's wake run, as benches/wake.sp runs the transistors: rs_seq wakes the channel at
 // t_en with a 30 mV input offset at 30 dB and 56 acquisition cycles of a 16 MHz clock. A
 // second channel, powered from the start and held in acquisition, settles to the receive
-// operating point and gives the final value. With +static_start the sequencer is left out
-// and pd falls at 20.5 ns with the servo in acquisition, as in the block run that measures
-// the start-up delay. The differential output is written every nanosecond to +wave=FILE.
+// operating point and gives the final value. The differential output is written every
+// nanosecond to +wave=FILE.
 module rs_model_wake;
 
     localparam real CLOCK_PERIOD = 62.5;
@@ -13,27 +12,18 @@ module rs_model_wake;
     real  t_en   = 1000.0;
     real  t_stop = 8500.0;
     real  vin    = 30.0e-3;
-    logic static_start;
 
     logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0;
     logic [2:0] gain = 3'd5;
     logic [7:0] acq_cycles = 8'd56;
-    logic       seq_pd, seq_acq, seq_g2, ready;
-    logic [3:0] seq_g1;
-    logic       pd_static = 1'b1;
-    logic       pd, acq, g2;
+    logic       pd, acq, g2, ready;
     logic [3:0] g1;
     real        vout, vout_reference;
 
     rs_seq sequencer (
         .clk(clk), .rst_n(rst_n), .en(en), .gain(gain), .acq_cycles(acq_cycles),
-        .pd(seq_pd), .acq(seq_acq), .g1(seq_g1), .g2(seq_g2), .ready(ready)
+        .pd(pd), .acq(acq), .g1(g1), .g2(g2), .ready(ready)
     );
-
-    assign pd  = static_start ? pd_static : seq_pd;
-    assign acq = static_start ? 1'b1 : seq_acq;
-    assign g1  = static_start ? 4'b1000 : seq_g1;
-    assign g2  = static_start ? 1'b1 : seq_g2;
 
     rs_model channel (.pd(pd), .acq(acq), .g1(g1), .g2(g2), .vin(vin), .vout(vout));
 
@@ -53,14 +43,12 @@ module rs_model_wake;
     end
 
     initial #20.5 rst_n = 1'b1;
-    initial #20.5 pd_static = 1'b0;
 
     initial #(t_en + 0.5) en = 1'b1;
 
     initial begin
         string wave_name;
         int    wave;
-        static_start = $test$plusargs("static_start");
         void'($value$plusargs("t_stop=%f", t_stop));
         if (!$value$plusargs("wave=%s", wave_name)) $fatal(1, "rs_model_wake: no +wave=FILE");
         wave = $fopen(wave_name, "w");
