@@ -121,19 +121,26 @@ proc measure::at {times values t} {
 }
 
 # The end of the start-up in the power-down-to-active run (columns time, vout, v1, vsrv,
-# vsum): the time after pd falls at which the output reaches half the amplified offset,
-# and each state there as a fraction of its settled value, the integrator's as the voltage
-# across its capacitors (vsrv less its summing nodes' difference).
-proc measure::start_state {columns t_pd a1 a2 kinj vin} {
+# vsum): once the output has reached half the amplified offset after pd falls, the first
+# time at which the integrator's summing nodes are back within 5 mV of each other (10 mV at
+# the output through kinj a2, half the settling band). Each state there is returned as a
+# fraction of its settled value, the integrator's as the voltage across its capacitors.
+proc measure::start_state {columns t_pd a1 a2 kinj vin {tolerance 0.005}} {
     set times [column $columns time]
-    set vout_settled [expr {$a1 * $a2 * $vin}]
-    set t_cross [crossing $times [column $columns vout] [expr {0.5 * $vout_settled}] $t_pd]
-    set v1 [at $times [column $columns v1] $t_cross]
-    set vcap [expr {[at $times [column $columns vsrv] $t_cross] - [at $times [column $columns vsum] $t_cross]}]
+    set vsum [column $columns vsum]
+    set t_cross [crossing $times [column $columns vout] [expr {0.5 * $a1 * $a2 * $vin}] $t_pd]
+    set margin {}
+    foreach v $vsum {
+        lappend margin [expr {$tolerance - abs($v)}]
+    }
+    set t_end [crossing $times $margin 0.0 $t_cross]
+    set v1 [at $times [column $columns v1] $t_end]
+    set vout [at $times [column $columns vout] $t_end]
+    set vcap [expr {[at $times [column $columns vsrv] $t_end] - [at $times $vsum $t_end]}]
     return [dict create \
-        t_start [expr {$t_cross - $t_pd}] \
+        t_start [expr {$t_end - $t_pd}] \
         start_v1 [expr {-$v1 / ($a1 * $vin)}] \
-        start_vout 0.5 \
+        start_vout [expr {$vout / ($a1 * $a2 * $vin)}] \
         start_vsrv [expr {-$vcap * $kinj / ($a1 * $vin)}]]
 }
 

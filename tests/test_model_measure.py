@@ -145,16 +145,18 @@ def test_parameters_with_a_figure_missing_or_unread_fail(tmp_path):
     assert code != 0
 
 
-def write_start(path, names=("time", "vout", "v1", "vsrv", "vsum")):
+def write_start(path, names=("time", "vout", "v1", "vsrv", "vsum"), vsum_end=0.0):
     # pd falls at 20.5 ns after an early 0.6 V blip; the output then rises 1 V from 0.5 to
-    # 0.7 us, so it reaches half of 8 x 4 x 30 mV (0.48 V) at 0.596 us
+    # 0.7 us, so it reaches half of 8 x 4 x 30 mV (0.48 V) at 0.596 us, and falls back to
+    # 0.5 V by 0.9 us. The summing nodes sit 20 mV apart until 0.6 us, go to 50 mV at
+    # 0.65 us and come back to vsum_end at 0.7 us.
     time = numpy.arange(0, 1.2e-6, 2e-9)
     columns = {
         "time": time,
-        "vout": numpy.interp(time, [0, 6e-9, 10e-9, 14e-9, 0.5e-6, 0.7e-6, 1.2e-6], [0, 0, 0.6, 0, 0, 1, 1]),
-        "v1": numpy.interp(time, [0, 0.5e-6, 0.6e-6, 1.2e-6], [0, 0, -0.3, -0.3]),
-        "vsrv": numpy.full_like(time, -0.1),
-        "vsum": numpy.full_like(time, 0.05),
+        "vout": numpy.interp(time, [0, 6e-9, 10e-9, 14e-9, 0.5e-6, 0.7e-6, 0.9e-6], [0, 0, 0.6, 0, 0, 1, 0.5]),
+        "v1": numpy.interp(time, [0, 0.5e-6, 0.6e-6, 0.7e-6, 1.2e-6], [0, 0, -0.3, -0.2, -0.2]),
+        "vsrv": numpy.interp(time, [0, 0.6e-6, 0.7e-6, 1.2e-6], [-0.1, -0.1, -0.2, -0.2]),
+        "vsum": numpy.interp(time, [0, 0.6e-6, 0.65e-6, 0.7e-6, 1.2e-6], [0.02, 0.02, 0.05, vsum_end, vsum_end]),
     }
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -163,16 +165,23 @@ def write_start(path, names=("time", "vout", "v1", "vsrv", "vsum")):
     return path
 
 
-def test_start_state_at_half_the_amplified_offset(tmp_path):
+def test_start_state_once_the_summing_nodes_meet(tmp_path):
     code, out, err = measure("start", write_start(tmp_path / "start.dat"), 20.5e-9, 8, 4, 0.5, 0.03)
     assert code == 0, err
     values = {name: float(value) for name, value in (line.split() for line in out.splitlines())}
-    assert values["t_start"] == pytest.approx(0.596e-6 - 20.5e-9, abs=1e-12)
-    # v1 is -0.288 V at 0.596 us, against 8 x 30 mV settled
-    assert values["start_v1"] == pytest.approx(1.2, abs=1e-6)
-    assert values["start_vout"] == 0.5
-    # 0.15 V across the capacitors, against 8 x 30 mV / 0.5 settled
-    assert values["start_vsrv"] == pytest.approx(0.3125, abs=1e-6)
+    # the summing nodes come within 5 mV at 0.695 us, where vout is 0.975 V, v1 -0.205 V,
+    # vsrv -0.195 V and vsum 5 mV
+    assert values["t_start"] == pytest.approx(0.695e-6 - 20.5e-9, abs=1e-12)
+    assert values["start_v1"] == pytest.approx(0.205 / 0.24, abs=1e-6)
+    assert values["start_vout"] == pytest.approx(0.975 / 0.96, abs=1e-6)
+    # 0.2 V across the capacitors, against 8 x 30 mV / 0.5 settled
+    assert values["start_vsrv"] == pytest.approx(0.2 * 0.5 / 0.24, abs=1e-6)
+
+
+def test_start_state_with_the_summing_nodes_apart_fails(tmp_path):
+    path = write_start(tmp_path / "start.dat", vsum_end=0.006)
+    code, out, _ = measure("start", path, 20.5e-9, 8, 4, 0.5, 0.03)
+    assert code != 0 and out == ""
 
 
 def test_start_state_without_the_summing_nodes_fails(tmp_path):
