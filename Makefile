@@ -11,8 +11,11 @@ KIT_VERILOG       := $(KIT_VERILOG_DIR)/primitives.v $(KIT_VERILOG_DIR)/sky130_f
 KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
 CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_CORNER_LIST := tt,ss_cold,ff_hot
+MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/spec/model/%/model_params.txt)
 
-.PHONY: all netlists seq layout layout-png test signoff crossings clean
+.PHONY: all netlists seq layout layout-png test signoff crossings clean model bursts sweeps
 
 all: netlists seq layout
 
@@ -59,3 +62,37 @@ build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
 
 layout-png: build/layout/rs_stage1.gds
 	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png
+
+# The model's long records, outside CI: the model bench's block runs alone give the
+# parameters at three corners, then rs_seq drives the model through the bursts and sweeps.
+
+model: $(MODEL_PARAMS)
+
+$(MODEL_PARAMS) &: $(NETLISTS) build/layout/rs_stage1.mag model/blocks.spice model/model_bench.tcl \
+  model/measure.tcl
+	@mkdir -p build
+	MODEL_BLOCKS_ONLY=1 signoff sim signoff/reckon_servo.toml model --corner $(MODEL_CORNER_LIST) \
+	  -j 2 --out build/model > build/model.log || { cat build/model.log; exit 1; }
+	cat build/model.log
+
+build/rs_model_records.vvp: model/rs_model_records.sv model/rs_model.sv rtl/rs_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall $(KIT_VERILOG_FLAGS) -s rs_model_records -o $@ $^ $(KIT_VERILOG)
+
+bursts: build/rs_model_records.vvp $(MODEL_PARAMS)
+	for corner in $(MODEL_CORNERS); do \
+	  vvp -n $< +bursts +model_params=build/model/spec/model/$$corner/model_params.txt \
+	    +wave=build/model/bursts_$$corner.dat || exit 1; \
+	done
+	$(PYTHON) model/records.py $(MODEL_CORNERS:%=build/model/bursts_%.dat) --steady 200e-6 \
+	  --plot doc/img/model_bursts.png > build/model/bursts.md
+	cat build/model/bursts.md
+
+sweeps: build/rs_model_records.vvp $(MODEL_PARAMS)
+	for corner in $(MODEL_CORNERS); do \
+	  vvp -n $< +sweeps +model_params=build/model/spec/model/$$corner/model_params.txt \
+	    +wave=build/model/sweeps_$$corner.dat || exit 1; \
+	done
+	$(PYTHON) model/records.py $(MODEL_CORNERS:%=build/model/sweeps_%.dat) --tone 200e3 \
+	  --tone-amplitude 5e-3 --span 25e-6 --plot doc/img/model_sweeps.png > build/model/sweeps.md
+	cat build/model/sweeps.md
