@@ -109,8 +109,9 @@ def plot(records, labels, path, span):
             time = columns["time"] - columns["time"][start]
             shown = (time >= -0.5e-6) & (time <= span)
             axis.plot(time[shown] * 1e6, columns["vout"][shown], linewidth=0.8, label=label)
-        axis.set_title(f"code {int(records[0]['code'][starts[index]])}", fontsize=8)
-        axis.set_xlabel("time after the change (us)", fontsize=7)
+        start = records[0]["time"][starts[index]]
+        axis.set_title(f"code {int(records[0]['code'][starts[index]])} from {start * 1e6:.0f} us", fontsize=8)
+        axis.set_xlabel("time after en or the code change (us)", fontsize=7)
         axis.tick_params(labelsize=7)
         axis.grid(linewidth=0.3)
     for axis in axes[:, 0]:
@@ -140,7 +141,8 @@ def main():
         print(f"records: {error}", file=sys.stderr)
         return 1
     if args.plot:
-        plot(records, [pathlib.Path(path).stem for path in args.records], args.plot, args.span)
+        labels = [pathlib.Path(path).stem.split("_", 1)[-1] for path in args.records]
+        plot(records, labels, args.plot, args.span)
     return 0
 
 

@@ -214,3 +214,35 @@ from both ends, so its far-end metal3 lead ran under the bottom plate and joined
 dummies of Rinj are now bars of its own array, vss at the near end and joined to each other
 by a metal2 jumper at the far end, which LVS merges and drops as a shorted pair. Nothing of
 theirs runs on metal3 under the capacitors.
+
+## The model's loop 14 % slower than the transistors'
+
+The first model took each stage's pole from its -3 dB frequency and read 5.3 % late at tt
+(model bench, `signoff sim ... model --corner tt`). Its acquisition loop decayed with 0.255 us
+where the transistors' decayed with 0.224 us. Near the loop's own rate, a few hundred
+kilohertz, both stages lag more than their -3 dB frequency says (stage 2 at 30 dB shows the
+phase of a 5.4 MHz pole and the magnitude of a 6.6 MHz one), and these lags speed up a
+decaying exponential through the loop. Each block's pole now comes from its phase lag at
+1 MHz, the integrator has its own excess lag, and stage 1 is measured from both inputs of
+its summing node so that the receive servo's share drops out. The error fell to 2.0 % at tt.
+
+## The model late at the slow corners after the start-up
+
+With the start-up taken to end when the output reaches half the amplified offset, the model
+read 9.3 % late at ss_cold while its integrator started from zero there. Started instead from
+the voltage across the integrating capacitors at that instant, it read 2.5 % at ss_cold but
+8.8 % at ss_cold_lowrc (tt and ff_hot within 1 %). The power-down-to-active runs show why:
+OTA3's common mode is still recovering when the stages come up, so its summing nodes sit up
+to 80 mV (ss_cold) and 110 mV (ss_cold_lowrc) apart while the capacitors already integrate.
+When the summing nodes meet, the charge on the capacitors appears at srvp/srvn at once
+(0.2 V in 75 ns at ss_cold_lowrc), and the transistors' output falls faster than the loop's
+time constant. The start-up now ends when the summing nodes are back within 5 mV of each
+other, and the model starts there from the transistors' own state, the integrator from the
+voltage across its capacitors. The model then reads -0.6 to +0.7 % at the four corners.
+
+## The sequencer missing from a command bench's wake
+
+The model bench's first transistor wake ran without rs_seq: d_cosim's sim_args kept
+`$ROOT/build/rs_seq.vvp` as written (ngspice expands $ROOT in an .include line, not in a
+model's string parameter), so Icarus found no file and the bridges saw no ports. The bench
+now copies every include into its deck with $ROOT spelled out.

@@ -1,0 +1,120 @@
+# The model and its long records
+
+model/rs_model.sv is a timed real-number model of the channel. Each stage is a gain and one
+pole per code with a slew limit and output limiting, and the servo is an integrator with its
+R C per mode and stage-2 code, its own DC gain and excess lag, feeding stage 1 through
+Rf1/Rinj. After pd falls the model holds its power-down output through a start-up time, and
+then continues from the state that the transistors reach by the end of their start-up. The
+state advances on a fixed 1 ns step by explicit integration, each pole by its exact step
+response.
+
+Every parameter comes from the model bench's block runs at the corner
+(model/blocks.spice, on the four leaves with stage 1 extracted): gains at 300 kHz, poles from
+the phase lag at 1 MHz, the integrator's time constant from its gain at 300 kHz, the injection
+gain and the integrator's DC gain from the 30 dB operating point, swing and slew from 0.27 V
+input steps, the switch step at the change to receive, and the start-up from a
+power-down-to-active run with static controls. That run ends the start-up once the output
+has reached half the amplified offset and the integrator's summing nodes are back within
+5 mV of each other (doc/failures.md has why). The model's output stays at its power-down
+level during the start-up, where the transistors' outputs swing by up to 0.9 V.
+
+The integrator's R C comes out within about 1 % of its nominal value at tt, but the loop is
+faster than A2 Rf1 / (Rinj R C) says. At tt the transistors' acquisition loop decays with
+about 0.226 us, where 1/(2 pi 500 kHz) = 0.318 us is nominal, because the stages' and the
+integrator's phase lags near the loop's own rate speed up a decaying response. The model
+carries those lags. Its receive corners A2 kinj / (2 pi R C) (14.9 kHz at tt, 12.3 to
+12.7 kHz at ss_cold, 18.2 kHz at ff_hot) agree with the hp bench's figures.
+
+## Agreement with the transistors
+
+The model bench (`signoff sim signoff/reckon_servo.toml model`) wakes the model under rs_seq
+as benches/wake.sp wakes the transistors (30 dB, 30 mV input offset, 56 acquisition cycles
+at 16 MHz, en at 1 us), runs the transistor wake of one channel under d_cosim with the final
+value from the block runs' operating point, and takes t_wake of both as
+benches/include/settle.spice does. The row model_wake holds wake_err_pct within 10 %.
+
+| corner | t_wake model (us) | t_wake transistors (us) | wake_err_pct | bench run time |
+|---|---|---|---|---|
+| tt | 1.677 | 1.671 | 0.35 | 2 min 54 s |
+| ss_cold | 1.895 | 1.905 | -0.57 | 3 min 23 s |
+| ff_hot | 1.404 | 1.406 | -0.15 | 2 min 36 s |
+| ss_cold_lowrc | 1.179 | 1.170 | 0.70 | 3 min 44 s |
+
+The tt figures come from `signoff sim signoff/reckon_servo.toml model --corner tt -j 1` and
+the others from `... --corner ss_cold,ff_hot,ss_cold_lowrc -j 2`, both on 2026-12-21 with the
+other workers' simulations on the same 8 cores. The bench also prints the model's own
+figures:
+
+| figure | tt | ss_cold | ff_hot | ss_cold_lowrc |
+|---|---|---|---|---|
+| tau_acq0_us, tau_acq1_us (R C in acquisition, g2 = 0, 1) | 0.157, 0.631 | 0.192, 0.789 | 0.128, 0.509 | 0.117, 0.482 |
+| tau_rx0_us, tau_rx1_us (R C in receive, g2 = 0, 1) | 5.27, 21.0 | 6.53, 25.1 | 4.26, 17.0 | 3.94, 14.9 |
+| t_start_us (start-up after pd falls) | 0.766 | 0.859 | 0.762 | 0.646 |
+| kinj (Rf1/Rinj as measured) | 0.495 | 0.505 | 0.489 | 0.511 |
+| a0_int (integrator's DC gain) | 1336 | 1994 | 769 | 1448 |
+| swing_out_v (differential) | 1.75 | 1.59 | 1.89 | 1.58 |
+| slew_out_v_per_us | 34.1 | 29.4 | 39.1 | 36.9 |
+| step_rx_uv (switch step at srvp/srvn) | -0.009 | 0.005 | -0.061 | 0.005 |
+
+## Long records
+
+`make bursts` and `make sweeps` run the model under rs_seq (model/rs_model_records.sv) with
+the parameters of tt, ss_cold and ff_hot, which `make model` takes from the model bench's
+block runs alone. model/records.py splits each record at every rise of en and every change
+of the gain code, fits the DC (and the tone, in the sweeps) over the end of each span, and
+gives the settling time as the last time that the output is more than 20 mV from that fit.
+Every figure below comes from the model, in the run of `make bursts sweeps` on 2026-12-21.
+
+### Receive bursts
+
+Three bursts at 30 dB, each a wake from power-down followed by 1 ms of receive and 240 us of
+power-down, with an input offset of 30, -25 and 12 mV in turn. The offset is the output's
+mean over the last 200 us of each burst.
+
+| burst | offset in | settling tt | ss_cold | ff_hot | offset out tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 1 (from 10 us) | 30 mV | 1.67 us | 1.89 us | 1.40 us | 0.356 mV | 0.236 mV | 0.618 mV |
+| 2 (from 1260 us) | -25 mV | 1.63 us | 1.83 us | 1.37 us | -0.297 mV | -0.196 mV | -0.515 mV |
+| 3 (from 2510 us) | 12 mV | 1.46 us | 1.61 us | 1.25 us | 0.143 mV | 0.094 mV | 0.247 mV |
+
+Every wake settles well inside the specification's 4 us, and each burst starts from a reset
+integrator, so it keeps nothing of the one before. The residual offset at the output is
+a1 vin / (kinj a0_int), which the integrator's finite DC gain leaves (0.36 mV for 30 mV at
+tt).
+
+![bursts](img/model_bursts.png)
+
+### Gain sweeps
+
+The channel stays awake with a 30 mV offset and a 5 mV, 200 kHz tone at the input, and the
+code goes 0, 5, 2 (0, 30 and 12 dB) and then through every code in turn, 120 us each. Every
+change restarts acquisition. The gain is the fitted tone's over the last 40 us of each span,
+less 6 dB per code.
+
+| code | settling tt (us) | ss_cold | ff_hot | offset tt (mV) | ss_cold | ff_hot | gain error tt (dB) | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 (wake at 1 us) | 0 | 0 | 0 | 0.046 | 0.032 | 0.079 | -0.030 | -0.013 | -0.061 |
+| 5 | 20.0 | 23.8 | 16.1 | 0.374 | 0.300 | 0.620 | -0.092 | -0.027 | -0.224 |
+| 2 | 1.12 | 1.24 | 0.99 | 0.181 | 0.128 | 0.312 | -0.061 | -0.023 | -0.138 |
+| 0 | 0.81 | 0.92 | 0.72 | 0.046 | 0.032 | 0.079 | -0.030 | -0.013 | -0.061 |
+| 1 | 0.41 | 0.43 | 0.38 | 0.091 | 0.064 | 0.158 | -0.026 | -0.004 | -0.068 |
+| 2 | 0.53 | 0.58 | 0.49 | 0.181 | 0.128 | 0.312 | -0.061 | -0.023 | -0.138 |
+| 3 | 5.24 | 6.55 | 4.04 | 0.360 | 0.256 | 0.617 | -0.089 | -0.025 | -0.219 |
+| 4 | 12.7 | 15.1 | 10.2 | 0.188 | 0.150 | 0.314 | -0.064 | -0.025 | -0.144 |
+| 5 | 20.0 | 23.8 | 16.1 | 0.374 | 0.300 | 0.620 | -0.092 | -0.027 | -0.224 |
+
+The gain errors stay within 0.25 dB at every code and corner. Settling after a change to
+codes 3, 4 and 5 misses 4 us (4.0 to 23.8 us). The acquisition servo, with its corner near
+500 kHz, follows much of the 200 kHz tone, and the switch to receive freezes what it held
+into the integrator, which the 15 kHz receive corner then removes with a time constant of
+about 10.6 us. The frozen error scales with the gain, so the codes up to 2 settle within
+1.3 us. A tone present at the end of acquisition therefore leaves a decaying offset at the
+output, larger than the 20 mV band at the three highest codes, whatever the wake time with
+the offset alone.
+
+The wake at 0 dB reads no settling at all in the model, because the model's output holds
+its power-down level through the start-up, where the transistors' outputs swing (the wake0
+bench reads 0.75 us at tt). The model's start-up is taken from a 30 dB run, and it is the
+30 dB wake that the model is compared on.
+
+![gain sweeps](img/model_sweeps.png)
