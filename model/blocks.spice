@@ -1,5 +1,5 @@
 * Block figures for the model, the channel under static controls. Every figure is echoed as
-* "name = value" for the bench's driver; the start-up run goes to start.dat.
+* "name = value" for the bench's driver, and the start-up run goes to start.dat.
 .param gain_code=5
 .csparam vdd_level={vdd}
 .include $ROOT/benches/include/code.spice
@@ -32,7 +32,7 @@ echo "vout_dc = $&vout_dc"
 * Gain at 300 kHz and phase lag at 1 MHz, near where the acquisition loop acts, of each
 * stage in receive, and the integrator's time constant and excess lag per mode at each
 * stage-2 code. Stage 1 is taken at 0 and 6 dB with stage 2 at 0 dB, and at 12 and 18 dB
-* with stage 2 at 12 dB, as the codes use them. Stage 1's response is taken from its
+* with stage 2 at 12 dB, as the 24 and 30 dB codes use them. Stage 1's response is taken from its
 * summing node's two inputs, sig and Rf1/Rinj/a1 of vsrv, so that the servo's own share
 * drops out (the design ratio 0.5 is close enough for that).
 setplot const
@@ -98,7 +98,7 @@ let step_rx = vsrv[length(vsrv) - 1] - vsrv[0]
 echo "step_rx = $&step_rx"
 
 * 0.27 V input steps each way at 30 dB in acquisition drive both stages and the integrator
-* to their limits; slew is each stage's 20 to 80 % rate after the second step
+* to their limits. Slew is each stage's 20 to 80 % rate after the second step.
 alter vacq pwl = [ 0 $&vdd_level 1 $&vdd_level ]
 alter vsig pwl = [ 0 30m 20n 30m 21n 300m 600n 300m 601n -300m ]
 tran 1n 1u

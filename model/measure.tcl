@@ -4,7 +4,7 @@
 
 namespace eval measure {}
 
-# figures echoed as "name = number"; a name printed twice keeps its last value
+# figures echoed as "name = number", the last value of a name printed twice
 proc measure::figures {file} {
     set channel [open $file r]
     set text [read $channel]

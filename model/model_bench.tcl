@@ -14,11 +14,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
 }
 set blocks_only [expr {[info exists env(MODEL_BLOCKS_ONLY)] && $env(MODEL_BLOCKS_ONLY)}]
 set kit_verilog [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set vin 30.0e-3
 set t_en 1.0e-6
 
-# A deck's includes are copied in with $ROOT spelled out, as signoff does for its own
-# decks, because d_cosim's sim_args would otherwise keep $ROOT unexpanded.
+# Every include is copied into the deck with $ROOT spelled out, because ngspice expands
+# $ROOT in an .include line but not in d_cosim's sim_args.
 proc flatten {file} {
     global root
     set channel [open $file r]

@@ -2,10 +2,10 @@
 
 // Timed real-number model of the reckon-servo channel, two inverting stages and the servo
 // integrator that feeds stage 1's summing nodes through Rinj. Each block is a gain with one
-// pole, and the stages also slew and limit; the state advances on a fixed step of dt_ns by
+// pole, and the stages also slew and limit. The state advances on a fixed step of dt_ns by
 // explicit integration, with each pole taken by its exact step response. Parameters come
 // from the file named by +model_params=FILE, one "name value" a line in volts, seconds and
-// hertz; without it the model keeps the nominal values of the design equations.
+// hertz, and without it the model keeps the nominal values of the design equations.
 module rs_model (
     input  logic       pd,
     input  logic       acq,
