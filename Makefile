@@ -12,9 +12,12 @@ KIT_VERILOG_FLAGS := -DFUNCTIONAL -DUNIT_DELAY=\#1
 KIT_CELLS         := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CROSSINGS := ss_cold_typrc,ff_hot_low,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BENCHES := loop_s1 loop_s2 loop_servo gain bw hp supply latch0
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_CORNER_LIST := tt,ss_cold,ff_hot
+MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/spec/model/%/model_params.txt)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists seq cells layout layout-png plots test signoff crossings flow clean seq-tb seq-reset
+.PHONY: all netlists seq cells layout layout-png plots test signoff crossings flow clean seq-tb seq-reset model bursts sweeps
 
 all: netlists seq cells layout
 
@@ -111,3 +114,40 @@ flow:
 	$(PYTHON) flow/seq_cells.py power build/flow/results/sky130hd/rs_seq/base/6_final.v \
 	  $(LIBERTY_POWER) > build/flow/liberty_power.txt
 	@grep -v '^#' build/flow/liberty_power.txt
+
+# The model's long records, outside CI: the model bench's block runs alone give the
+# parameters at three corners, then rs_seq drives the model through the bursts and sweeps.
+# signoff reports the model_wake row as not measured in that run, and exits with 1.
+
+model: $(MODEL_PARAMS)
+
+$(MODEL_PARAMS) &: $(NETLISTS) build/layout/rs_stage1.mag model/blocks.spice model/model_bench.tcl \
+  model/measure.tcl
+	@mkdir -p build
+	@rm -f $(MODEL_PARAMS)
+	-MODEL_BLOCKS_ONLY=1 signoff sim signoff/reckon_servo.toml model --corner $(MODEL_CORNER_LIST) \
+	  -j 2 --out build/model > build/model.log
+	cat build/model.log
+	@for file in $(MODEL_PARAMS); do test -s $$file || { echo "no $$file"; exit 1; }; done
+
+build/rs_model_records.vvp: model/rs_model_records.sv model/rs_model.sv rtl/rs_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall $(KIT_VERILOG_FLAGS) -s rs_model_records -o $@ $^ $(KIT_VERILOG)
+
+bursts: build/rs_model_records.vvp $(MODEL_PARAMS)
+	for corner in $(MODEL_CORNERS); do \
+	  vvp -n $< +bursts +model_params=build/model/spec/model/$$corner/model_params.txt \
+	    +wave=build/model/bursts_$$corner.dat || exit 1; \
+	done
+	$(PYTHON) model/records.py $(MODEL_CORNERS:%=build/model/bursts_%.dat) --steady 200e-6 \
+	  --plot doc/img/model_bursts.png > build/model/bursts.md
+	cat build/model/bursts.md
+
+sweeps: build/rs_model_records.vvp $(MODEL_PARAMS)
+	for corner in $(MODEL_CORNERS); do \
+	  vvp -n $< +sweeps +model_params=build/model/spec/model/$$corner/model_params.txt \
+	    +wave=build/model/sweeps_$$corner.dat || exit 1; \
+	done
+	$(PYTHON) model/records.py $(MODEL_CORNERS:%=build/model/sweeps_%.dat) --tone 200e3 \
+	  --tone-amplitude 5e-3 --span 25e-6 --plot doc/img/model_sweeps.png > build/model/sweeps.md
+	cat build/model/sweeps.md
