@@ -131,8 +131,13 @@ hand calculations, not simulations kept in the project.
      - With only the en synchroniser clocked in power-down, the Liberty gives about 1.4 uA
        for the logic at ff, 85 C, over the plan's 0.8 uA.
      - serious
-     - Every flop behind the kit's clock gate; logic budget 1.0 uA, analog 0.2 uA.
-     - pd with rs_seq as standard cells (pending with the logic's flow).
+     - Every flop, the en synchroniser included, behind the kit's clock gate
+       (sky130_fd_sc_hd__dlclkp_1), opened by the raw en or the running state; logic budget
+       1.0 uA, analog 0.2 uA. The Liberty at ff_100C_1v95 gives 1.17 uA for the synthesised
+       netlist and about 1.5 uA for the routed block, over that budget but inside the row.
+     - pd with rs_seq as the kit's standard cells at transistor level, clock running, en
+       low, at every corner (85 C); the datasheet compares its logic share with the
+       Liberty.
    * - 15
      - Once the dividers open, the nodes float in power-down, and a wake bench that starts
        from the receive state no longer shows a wake from a long power-down.
@@ -169,7 +174,8 @@ hand calculations, not simulations kept in the project.
      - The plan read as resetting only pd, acq and ready, and a code change in power-down
        as delaying ready.
      - none
-     - rs_seq resets every register asynchronously and loads a code seen in the first
-       edges after a wake without restarting.
-     - cases of the logic's bench (pending): a reset with the clock gated, a gain change
-       during power-down.
+     - rs_seq resets every register asynchronously, and a wake loads the synchronised code
+       as pd falls, so a code changed during power-down gets the whole acquisition and
+       ready comes on time.
+     - seq_reset (reset with the clock running, stopped high and stopped low, x_outputs 0)
+       and the seq_tb cases of a gain change during power-down, at 1 and 56 cycles.
