@@ -118,7 +118,8 @@ hand calculations, not simulations kept in the project.
      - serious
      - A switch at the foot of the vcm sense and of each divider opens in power-down. The pd
        bench adds the current from the input source to the supply's.
-     - pd at every corner (85 C): 1.2 to 2.2 nA in the sign-off run of the README.
+     - pd at every corner (85 C): the macro's share from vdd and the input pins is 1.2 to
+       2.7 nA in the sign-off run of the README.
    * - 13
      - Stage 2's differential margin was 57.0 deg at ff_hot and 52.3 deg at ss, -40 C,
        1.62 V with low R and C.

@@ -117,7 +117,7 @@ def parameters(path):
 
 
 def test_parameters_from_the_block_runs():
-    code, values, err = parameters(CASES / "model_blocks.log")
+    code, values, err = parameters(CASES / "model_blocks.out")
     assert code == 0, err
     # stage 1 at 12 and 18 dB from codes 4 and 5, stage 2 and the integrator per g2 from 0 and 5
     assert [values[f"a1_{i}"] for i in range(4)] == [1.01, 2.02, 3.93, 7.88]
@@ -133,7 +133,7 @@ def test_parameters_from_the_block_runs():
 
 
 def test_parameters_with_a_figure_missing_or_unread_fail(tmp_path):
-    text = (CASES / "model_blocks.log").read_text()
+    text = (CASES / "model_blocks.out").read_text()
     for broken in (text.replace("tau_acq5 = 6.3e-07\n", ""),
                    text.replace("a1_rx4 = 3.93", "a1_rx4 = "),
                    text.replace("vsrv_dc = -0.47", "vsrv_dc = -0.47V")):

@@ -39,6 +39,7 @@ leakage reduction" (section 2.2).
 | rs_servo | xschem/rs_servo.sch | OTA3, switched R string, C, reset of C in pd |
 | reckon_servo | spice/reckon_servo.spice | the analog top level with its wire loads |
 | rs_seq | rtl/rs_seq.sv | wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
+| rs_model | model/rs_model.sv | timed real-number model of the channel, with parameters from block simulations |
 
 Each OTA is a fully differential two-stage Miller amplifier with a PMOS input pair at
 L = 0.15 um in its own n-well, cascoded by PMOS devices whose gates sit on vcm, and an
@@ -48,93 +49,92 @@ off, which is what keeps an amplifier whose outputs start at vdd from latching t
 
 The leaf schematics in xschem/ are drawn in xschem, with the reason for each size written
 beside the device, and `make` netlists them. rs_stage1 is also drawn in Magic by
-layout/rs_stage1.tcl, and every bench simulates its extracted netlist. doc/design_review.rst
-holds the review of the plan and doc/failures.md the failures met while building it.
+layout/rs_stage1.tcl, and every bench simulates its extracted netlist. doc/datasheet.md is the
+datasheet, doc/records.md holds the model and its long records, doc/design_review.rst the
+review of the plan and doc/failures.md the failures met while building it.
 
 ## Results
 
-Stage 1 is simulated from its extracted layout (Magic, wiring capacitance) in every bench;
-rs_bias, rs_stage2 and rs_servo are simulated from their schematic netlists, with junction
-areas and the estimated wire loads of spice/reckon_servo.spice. Every figure below comes from
-one run of `signoff run signoff/reckon_servo.toml` on 2026-12-20, which ended SIGNOFF OPEN:
-every transistor row is met at every corner, and what is still open is listed in
-signoff/pending. Where a row prints several values (one per code, or per mode), the range is
-given; the offset is the mean less and plus three sigma of 30 samples. The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 85 C, low R and
-C) and ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C), a crossing of the ranges kept as a
-corner because both stages first missed their margin there (doc/crossings.md). The last two
-rows are the project's own (see doc/design_review.rst, row 11); noise and hd3 are stretch
-rows, printed and gating nothing.
+The last whole sign-off, `signoff run signoff/reckon_servo.toml` on 2026-12-21 at commit
+1af2161, ended SIGNOFF PASS: every row of the specification and every row of the project's
+own is met at every corner, and the three planted faults are caught. Stage 1 is simulated
+from its extracted layout (Magic, wiring capacitance) in every bench, and rs_bias, rs_stage2
+and rs_servo from their schematics, with junction areas and the estimated wire loads of
+spice/reckon_servo.spice. The corners are tt, ss_cold and ff_hot of the specification and
+ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C), a crossing of the ranges kept as a corner
+because both stages first missed their margin there (doc/crossings.md). doc/datasheet.md
+gives every figure of that run with its minimum, typical and maximum. The thinnest are these:
 
-| row | limit | unit | tt | ss_cold | ff_hot | ss_cold_lowrc |
-|---|---|---|---|---|---|---|
-| gain | -0.5 to 0.5 | dB | -0.0622 to -0.01832 | -0.006008 to 0.00921 | -0.1946 to -0.05674 | -0.1452 to -0.04898 |
-| bandwidth | >= 2.5 | MHz | 3.597 | 3.489 | 3.709 | 5.054 |
-| hp_corner | 10 to 22 | kHz | 14.99 to 15.08 | 12.38 to 12.85 | 18.28 to 18.57 | 20.65 to 21.69 |
-| wake | <= 4 | us | 1.671 | 1.926 | 1.396 | 1.245 |
-| offset | -20 to 20 | mV | -8.006 to 6.986 | -7.945 to 6.723 | -7.852 to 7.344 |  |
-| i_active | <= 1.5 (tt) | mA | 1.026 |  |  |  |
-| i_powerdown | <= 2 (85 C) | uA | 0.001554 | 0.001188 | 0.00222 | 0.001188 |
-| pm_stage1 | >= 55 | deg | 74.67 | 79.13 | 70.16 | 66.77 |
-| pm_stage1_cm | >= 45 | deg | 89.68 | 84.55 | 80.64 | 63.17 |
-| pm_stage2 | >= 55 | deg | 68.63 | 72.21 | 65.8 | 62.12 |
-| pm_stage2_cm | >= 45 | deg | 87.54 | 88.16 | 86.75 | 84.07 |
-| pm_servo_acq | >= 45 | deg | 77.27 to 82.51 | 79.49 to 83.27 | 74.63 to 81.43 | 77.24 to 82.28 |
-| pm_servo_rx | >= 45 | deg | 89.5 to 89.86 | 89.53 to 89.85 | 89.46 to 89.89 | 89.47 to 89.84 |
-| pm_integrator | >= 45 | deg | 69.18 to 74.08 | 69.25 to 73.22 | 69.09 to 75.35 | 62.37 to 68.85 |
-| pm_integrator_cm | >= 45 | deg | 90.87 to 100.6 | 89.81 to 97.97 | 94.11 to 104.9 | 89.48 to 99.29 |
-| function_tt | -0.5 to 0.5 (tt) | dB | -0.1019 |  |  |  |
-| function | -0.5 to 0.5 | dB | -0.1019 | -0.0471 | -0.221 | -0.1336 |
-| noise | <= 25 (stretch) | nV/rtHz | 19.32 | 16.15 | 22.52 | 15.46 |
-| hd3 | <= -50 (stretch) | dBc | -91.79 | -96.16 | -86.71 | -80.42 |
-| wake_code0 | <= 4 (own row) | us | 0.7537 | 1.03 | 0.7634 | 0.8143 |
-| start_outputs_high | <= 4 (own row) | us | 0.5089 | 1.355 | 0.1954 | 1.008 |
+| row | limit | worst | where |
+|---|---|---|---|
+| gain | -0.5 to 0.5 dB | -0.195 dB | ff_hot |
+| bandwidth | >= 2.5 MHz | 3.49 MHz | ss_cold |
+| hp_corner | 10 to 22 kHz | 21.69 kHz | ss_cold_lowrc |
+| wake | <= 4 us | 1.88 us | ss_cold |
+| offset | -20 to 20 mV | -8.01 mV | tt |
+| i_active | <= 1.5 mA (tt) | 1.026 mA | tt |
+| i_powerdown | <= 2 uA (85 C) | 0.278 uA | ff_hot |
+| pm_stage2 | >= 55 deg | 62.1 deg | ss_cold_lowrc |
+| pm_integrator | >= 45 deg | 62.4 deg | ss_cold_lowrc |
+| function | -0.5 to 0.5 dB | -0.221 dB | ff_hot |
+| model_wake | -10 to 10 % | 1.74 % | ss_cold_lowrc |
+| seq_bench | 0 failures | 0 of 39794 checks | Icarus |
+| seq_reset | 0 unknown outputs | 0 | Icarus |
+| flow_hold_fast | >= 0 ns | 0.140 ns | routed, ff_n40C_1v95 |
+| noise (stretch) | <= 25 nV/rtHz | 22.5 nV/rtHz | ff_hot |
 
-The power-down figure is the current from vdd (0.26 to 0.50 nA) and from the input source
-(0.93 to 1.72 nA) together, at 85 C; the logic is not in it yet. The wake runs start from the
-power-down operating point and take the final value from a second channel held in receive.
-The loop benches also print each amplifier's loaded gain at 1 kHz and its tail's Vsd, which
-the gain and headroom budgets use:
+The power-down figure is the whole macro with rs_seq beside it as the kit's standard cells at
+transistor level, clock running and en low, at 85 C. The kit's cell netlists leak far less in
+ngspice than the kit's Liberty says, so the datasheet also gives the Liberty's figure for the
+routed logic (1.49 uA at ff_100C_1v95), which still meets the row.
 
-| amplifier | a0_db tt | a0_db ss_cold | a0_db ff_hot | tail Vsd at ss_cold |
-|---|---|---|---|---|
-| OTA1 (stage 1, code 0, receive, extracted) | 64.4 dB | 69.1 dB | 58.0 dB | 153 mV |
-| OTA2 (stage 2, code 0, receive) | 66.7 dB | 70.6 dB | 62.6 dB | 156 mV |
-| OTA3 (integrator, acquisition, code 0) | 62.6 dB | 66.0 dB | 57.8 dB | 162 mV |
-
-At the slow corners and 30 dB the integrator's pair is starved for a while after the wake
-(the wake bench prints OTA3's least tail Vsd once the bias is up: -1.2 mV at ss_cold, 534 mV
-at tt); the cause is in doc/failures.md, and the wake row keeps 2 us of margin.
-
-rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS in the
-same session: zero DRC errors in KLayout's and Magic's rules, an LVS match in netgen, the
-extraction, and stage1_gain on the extracted cell at the three corners (-0.21 dB worst, at
-ff_hot), with the planted layout fault caught. The layout is 235 x 286 um, in three strips
-(input array, pair quad and cascodes; loads and output stage; CMFB, vcm sense and control
-buffers), each with the p half above its wiring channel and the n half mirrored below it:
+rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS the
+same day: zero DRC errors, an LVS match in netgen, the extraction, and stage1_gain on the
+extracted cell at the three corners (-0.21 dB worst), with the planted layout fault caught.
 
 ![rs_stage1 layout](doc/img/rs_stage1_layout.png)
 
-The crossings of the ranges are recorded in doc/crossings.md (`make crossings`, outside CI).
+## The model
 
-Not yet shown: the sequencer's own bench, reset test and flow, the real-number model and its
-agreement with the transistors, and rs_seq's share of the power-down current.
+model/rs_model.sv models the channel in SystemVerilog with real numbers: each stage a gain
+and a pole per code with slew and limiting, the servo integrator with its R C per mode and
+stage-2 code, the start-up after pd falls and the switch step at the change to receive. The
+model bench simulates the leaves at the corner, writes the parameters, runs the model under
+rs_seq in Icarus and a transistor wake of the same corner, and prints the model's error on
+the wake-up time: 0.14 % at tt and -0.15 to 1.74 % over the corners. `make model bursts
+sweeps` runs the model's long records (1 ms receive bursts and gain sweeps at three
+corners), which doc/records.md keeps, misses too.
 
-Each run is one thread. In the run above, on 8 cores with the other runs beside it, each wake
-transient took 203 to 239 s (it simulates two channels), each wake0 204 to 215 s, each func
-transient 114 to 125 s, latch0 15 to 20 s and each AC bench 4 to 163 s (from the run folders'
-file times); the whole sign-off took 10 min 48 s. Alone on the machine, a wake run at tt took
-265 s and a func run 137 s (`signoff sim ... --corner tt`), which leaves a wake run 35 s
-under the 5 minutes that one run may take. The layout build takes about 10 s, and the
-rs_stage1 sign-off with DRC, LVS, extraction, its row and its fault about 30 s. The whole
-of `.ci/run` on a clean clone took 14 min 38 s on 8 cores.
+## The sequencer
+
+rs_seq is checked by its own testbench with the model attached (tb/rs_seq_tb.sv: every wake,
+gain change, clamp, short en pulse and stopped clock, 39794 checks), by a reset test that
+counts unknown outputs with the clock running and stopped (tb/rs_seq_reset.sv), and by the
+kit's stock OpenROAD flow for sky130hd (flow/flow.tcl), which routes it with no violation
+and times it alone at the slow and fast corners with a 5 % derate. A planted logic fault
+(tests/faults/gain_clamp_after_compare.patch) is caught by the testbench.
+
+## Run times
+
+Each simulation is one thread. In the sign-off run above, on 8 cores with the other runs
+beside it, each wake took 265 to 313 s (it simulates two channels), each wake0 245 to 267 s,
+each func 100 to 116 s, each model bench 143 to 204 s (its block runs, the model in Icarus
+and one transistor wake), the flow 118 s, each pd run 65 to 150 s and each range search 47
+to 152 s, from the run folders' file times. The whole sign-off took 14 min 51 s, and the
+rs_stage1 sign-off about 30 s. Run by itself at tt with `-j 1`, beside other work on the
+machine, the model bench took 2 min 27 s. A wake run alone on the machine took 265 s at tt
+(2026-12-20) and 299 s at ss_cold (2026-12-21), so the slowest wake run sits just under the
+5 minutes that the plan gives one run, and goes over it when the sign-off loads every core.
+The layout build takes about 10 s and the synthesis of rs_seq a few seconds. The whole of
+`.ci/run` on a clean clone took @CI_TIME@ on 8 cores.
 
 ## Running it
 
-A fresh clone needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Tcl, Python 3
-with NumPy and pytest, the sky130A kit in `$PDK_ROOT`, and the sign-off command `signoff`. The main job, the whole
-channel woken by rs_seq at 30 dB with a 30 mV input offset and a 500 kHz tone at the typical
-corner:
+A fresh clone needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys,
+OpenROAD-flow-scripts (`$FLOW_HOME`), Tcl, Python 3 with NumPy and pytest, the sky130A kit
+in `$PDK_ROOT`, and the sign-off command `signoff`. `make plots` also needs Matplotlib. The
+main job, the whole channel woken by rs_seq at 30 dB with a 30 mV input offset and a 500 kHz
+tone at the typical corner:
 
     make all && signoff sim signoff/reckon_servo.toml func --corner tt
 
@@ -143,13 +143,18 @@ which CI runs after the sign-off:
 
     make test
 
+The datasheet's curves come from the last whole sign-off run in build/signoff:
+
+    make plots
+
 ## Sign-off
 
 `signoff` is the tool that the project's sign-off needs: `signoff run signoff/reckon_servo.toml`
-builds nothing, simulates every bench at the three corners of the specification (and 30
-fixed-seed mismatch samples for the offset), plants the faults in tests/faults/ and judges
-every row. `signoff run signoff/rs_stage1.toml` checks the drawn stage 1 (DRC, LVS,
-extraction) and its own gain row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending with its reason; CI prints that
-list. `.ci/run` installs what the project uses, builds everything, runs `signoff run` on each
-configuration in signoff/, prints signoff/pending and then runs `make test`.
+builds nothing, simulates every bench at the corners (and 30 fixed-seed mismatch samples for
+the offset), runs the model, the sequencer's benches and its flow, plants the faults in
+tests/faults/ and judges every row. `signoff run signoff/rs_stage1.toml` checks the drawn
+stage 1 (DRC, LVS, extraction) and its own gain row. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending with its reason; CI prints that list. `.ci/run` installs what the project
+uses, builds everything, runs `signoff run` on each configuration in signoff/, prints
+signoff/pending and then runs `make test`.

@@ -291,3 +291,11 @@ The model bench's first transistor wake ran without rs_seq: d_cosim's sim_args k
 `$ROOT/build/rs_seq.vvp` as written (ngspice expands $ROOT in an .include line, not in a
 model's string parameter), so Icarus found no file and the bridges saw no ports. The bench
 now copies every include into its deck with $ROOT spelled out.
+
+## A DC sweep of the input offset that never finished
+
+The first range bench swept the input offset from 0 to 400 mV in 2 mV steps with `dc` at
+30 dB and 0 dB. Each point needed ngspice's gmin stepping (its log shows it at every step;
+the cause was not traced), and the run was stopped after 11 minutes at tt. The bench now halves the interval from 0 to 300 mV,
+one operating point a step, to 2 mV on each side at 30 dB alone (16 points, 86 s at tt in the
+sign-off run). Lower codes have larger input resistors, so 30 dB is the narrowest range.

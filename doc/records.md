@@ -35,15 +35,15 @@ benches/include/settle.spice does. The row model_wake holds wake_err_pct within 
 
 | corner | t_wake model (us) | t_wake transistors (us) | wake_err_pct | bench run time |
 |---|---|---|---|---|
-| tt | 1.677 | 1.671 | 0.35 | 2 min 54 s |
-| ss_cold | 1.895 | 1.905 | -0.57 | 3 min 23 s |
-| ff_hot | 1.404 | 1.406 | -0.15 | 2 min 36 s |
-| ss_cold_lowrc | 1.179 | 1.170 | 0.70 | 3 min 44 s |
+| tt | 1.677 | 1.674 | 0.14 | 2 min 23 s |
+| ss_cold | 1.895 | 1.880 | 0.76 | 3 min 2 s |
+| ff_hot | 1.404 | 1.406 | -0.15 | 2 min 37 s |
+| ss_cold_lowrc | 1.179 | 1.158 | 1.74 | 3 min 24 s |
 
-The tt figures come from `signoff sim signoff/reckon_servo.toml model --corner tt -j 1` and
-the others from `... --corner ss_cold,ff_hot,ss_cold_lowrc -j 2`, both on 2026-12-21 with the
-other workers' simulations on the same 8 cores. The bench also prints the model's own
-figures:
+These figures come from the whole sign-off run of 2026-12-21 at commit 1af2161
+(`signoff run signoff/reckon_servo.toml`, SIGNOFF PASS), with every other bench running
+beside the model bench on 8 cores. Run by itself at tt with `-j 1`, beside other work on the
+machine, the bench took 2 min 27 s. The bench also prints the model's own figures:
 
 | figure | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|
@@ -95,10 +95,10 @@ less 6 dB per code.
 |---|---|---|---|---|---|---|---|---|---|
 | 0 (wake at 1 us) | 0 | 0 | 0 | 0.046 | 0.032 | 0.079 | -0.030 | -0.013 | -0.061 |
 | 5 | 20.0 | 23.8 | 16.1 | 0.374 | 0.300 | 0.620 | -0.092 | -0.027 | -0.224 |
-| 2 | 1.12 | 1.24 | 0.99 | 0.181 | 0.128 | 0.312 | -0.061 | -0.023 | -0.138 |
-| 0 | 0.81 | 0.92 | 0.72 | 0.046 | 0.032 | 0.079 | -0.030 | -0.013 | -0.061 |
-| 1 | 0.41 | 0.43 | 0.38 | 0.091 | 0.064 | 0.158 | -0.026 | -0.004 | -0.068 |
-| 2 | 0.53 | 0.58 | 0.49 | 0.181 | 0.128 | 0.312 | -0.061 | -0.023 | -0.138 |
+| 2 | 1.07 | 1.20 | 0.94 | 0.181 | 0.128 | 0.312 | -0.061 | -0.023 | -0.138 |
+| 0 | 0.74 | 0.85 | 0.65 | 0.046 | 0.032 | 0.079 | -0.030 | -0.013 | -0.061 |
+| 1 | 0.35 | 0.37 | 0.33 | 0.091 | 0.064 | 0.158 | -0.026 | -0.004 | -0.068 |
+| 2 | 0.47 | 0.52 | 0.43 | 0.181 | 0.128 | 0.312 | -0.061 | -0.023 | -0.138 |
 | 3 | 5.24 | 6.55 | 4.04 | 0.360 | 0.256 | 0.617 | -0.089 | -0.025 | -0.219 |
 | 4 | 12.7 | 15.1 | 10.2 | 0.188 | 0.150 | 0.314 | -0.064 | -0.025 | -0.144 |
 | 5 | 20.0 | 23.8 | 16.1 | 0.374 | 0.300 | 0.620 | -0.092 | -0.027 | -0.224 |

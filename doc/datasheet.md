@@ -1,0 +1,262 @@
+# reckon-servo datasheet
+
+reckon-servo is one I channel of a receive baseband gain macro for a duty-cycled zero-IF
+radio on SKY130 (sky130A). It amplifies the mixer's differential output by 0 to 30 dB in
+6 dB steps and removes the mixer's DC offset with a servo loop whose high-pass corner does not
+move with the gain. Its sequencer, rs_seq, brings the channel from power-down to a settled,
+offset-free output in under 2 us at every corner, so the radio can sleep between short
+bursts.
+
+The channel has two resistive-feedback stages (0 to 18 dB in 6 dB steps, then 0 or 12 dB)
+and an active-RC integrator that senses the second stage's output and injects current
+through fixed resistors Rinj into the first stage's virtual grounds. The servo loop gain is
+A2 Rf1 / (s Rinj R C) whatever the first stage's code, so the integrator's input resistor R
+switches with the second stage's code and the corner stays at the same frequency. R also
+switches between a 500 kHz corner while the channel acquires its offset and a 15 kHz corner
+in receive. Only R switches, so the integrator keeps its charge through every change. The
+technique follows the DC offset cancellation loop with a constant high-pass pole in "A
+direct-conversion WLAN transceiver baseband with DC offset compensation and carrier leakage
+reduction" (section 2.2).
+
+## Pins
+
+The IP is the analog macro reckon_servo and its sequencer rs_seq. In a product the two sit
+side by side on one 1.8 V supply, and rs_seq's outputs drive the macro's control pins
+directly (the pd bench joins them so).
+
+| pin | block | direction | description |
+|---|---|---|---|
+| vdd, vss | both | supply | 1.62 to 1.98 V |
+| iref | reckon_servo | current | bias reference, 10 uA drawn out of the pin to vss by the host |
+| inp, inn | reckon_servo | input | differential input, 0.6 V common mode |
+| outp, outn | reckon_servo | output | differential output, 0.6 V common mode |
+| pd | both | rs_seq out, macro in | power-down, high active |
+| acq | both | rs_seq out, macro in | servo in acquisition (500 kHz corner), high active |
+| g1_0 .. g1_3 | both | rs_seq out, macro in | stage 1 gain, one-hot 0, 6, 12, 18 dB |
+| g2 | both | rs_seq out, macro in | stage 2 at 12 dB |
+| clk | rs_seq | input | 16 MHz clock |
+| rst_n | rs_seq | input | asynchronous reset, low active |
+| en | rs_seq | input | channel enable, asynchronous |
+| gain[2:0] | rs_seq | input | gain code 0 to 5 (6 and 7 are taken as 5), asynchronous |
+| acq_cycles[7:0] | rs_seq | input | acquisition length in clocks (0 is taken as 1), held still while the channel runs |
+| ready | rs_seq | output | acquisition has run its programmed count and the channel is in receive |
+
+Every control input of the macro is buffered again inside its leaf on the analog vdd, so a
+control driven from a 1.8 V domain sets every switch gate at the macro's own supply.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| reference current | 10 uA |
+| input common mode | 0.6 V |
+| source impedance | 100 ohm each side, part of the first input resistor |
+| load | 1 pF each output, to vss |
+| clock | 16 MHz, 50 % duty cycle |
+| acquisition | 56 clocks (3.5 us) in every figure below |
+
+## Gain codes
+
+| code | gain | stage 1 | stage 2 | g1 | g2 | integrator R, acquisition | R, receive |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 dB | 0 dB | 0 dB | 0001 | 0 | 15.92 k | 530.5 k |
+| 1 | 6 dB | 6 dB | 0 dB | 0010 | 0 | 15.92 k | 530.5 k |
+| 2 | 12 dB | 12 dB | 0 dB | 0100 | 0 | 15.92 k | 530.5 k |
+| 3 | 18 dB | 18 dB | 0 dB | 1000 | 0 | 15.92 k | 530.5 k |
+| 4 | 24 dB | 12 dB | 12 dB | 0100 | 1 | 63.37 k | 2.112 M |
+| 5 | 30 dB | 18 dB | 12 dB | 1000 | 1 | 63.37 k | 2.112 M |
+
+The nominal gain is exactly 6 dB per code. Rf1 is 20 k, Rinj 40 k, Rf2 80 k and C 10 pF
+on each side.
+
+## Operation
+
+While rst_n is low, or en is low, the macro is powered down (pd high, acq high, ready low)
+and every flop of rs_seq sits behind the kit's clock gate, so only the gate's own clock pin
+toggles. A rising en is synchronised by two flops. Two clocks later pd falls, with the gain
+lines already set to the synchronised code, and the servo acquires for acq_cycles clocks
+with its 500 kHz corner. Then acq falls and ready rises. With 56 cycles, ready comes
+3.637 us after en at every corner.
+
+A new gain code is taken once two successive synchronised samples agree. A code taken while
+the channel runs moves g1 and g2, raises acq, lowers ready and restarts the count, so every
+code gets its whole acquisition. Codes 6 and 7 are clamped to 5 before the comparison, so a
+change between 5, 6 and 7 restarts nothing. A falling en returns the macro to power-down at
+the next clock edge after it is synchronised, and the integrator's capacitors are reset, so
+every wake starts from the same state.
+
+rst_n is asynchronous in both edges, so it must be released while en is low.
+
+Note that an in-band signal present at the switch to receive is frozen into the integrator.
+The acquisition corner sits at 500 kHz, so the servo follows a tone near it, and the switch
+to receive keeps what it held as an offset that the 15 kHz receive corner removes slowly
+(a time constant of about 10 us at 30 dB). The model's gain sweeps show it: with a 5 mV,
+200 kHz tone present, a change to code 5 settles into 20 mV only after 16 to 24 us. The
+radio should keep its input quiet, or its tone well above 500 kHz, until ready rises.
+
+## Using the model
+
+model/rs_model.sv is a timed real-number SystemVerilog model of the channel for system
+simulation. Its ports are pd, acq, g1[3:0] and g2 from rs_seq, the differential input vin
+and the differential output vout, both as real voltages. Each stage is a gain and a pole per
+code with slew and limiting, the servo is an integrator with its R C per mode and g2, and
+after pd falls the output holds its power-down level for the measured start-up time.
+Parameters are read at time zero from the file named by the plusarg +model_params=FILE, and
+without it the model runs with the nominal values of the design equations. For example, to
+run it with rs_seq in Icarus:
+
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s my_top -o sim.vvp my_top.sv \
+      model/rs_model.sv rtl/rs_seq.sv $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+      $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+    vvp -n sim.vvp +model_params=build/model/spec/model/tt/model_params.txt
+
+`make model` writes the parameter files of tt, ss_cold and ff_hot from block simulations of
+the leaves (stage 1 extracted), and the sign-off's model bench writes one at every corner
+and compares the model's wake with the transistors'. The model predicts the settling after
+the start-up. Through the start-up (0.65 to 0.86 us after pd falls) its output sits at the
+power-down level, where the transistors' outputs swing by up to 0.9 V, and the start-up time
+comes from a 30 dB run, so the model shows no wake transient at the low codes. The long
+records on the model (1 ms receive bursts and gain sweeps) are in the model's records
+document.
+
+## Electrical characteristics
+
+Every figure below comes from one run of `signoff run signoff/reckon_servo.toml` on
+2026-12-21 at commit 1af2161, which ended SIGNOFF PASS. Stage 1 is simulated from its
+extracted layout (Magic, wiring capacitance) and rs_bias, rs_stage2 and rs_servo from their
+schematics, with junction areas and the estimated wire loads between the leaves. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
+1.98 V, 85 C, low R and C) and ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C). Min and max
+are taken over the four corners and, where a row prints one value per code or mode, over
+those too. Typ is tt. The offset is the mean less and plus three sigma of 30 fixed-seed
+mismatch samples at each corner but ss_cold_lowrc. "Transistors" in the last column means the
+whole channel at transistor level with stage 1 extracted and the other leaves schematic.
+
+| parameter | conditions | min | typ | max | limit | unit | from |
+|---|---|---|---|---|---|---|---|
+| gain error | 200 kHz, each code, less 6 dB x code | -0.195 | -0.062 to -0.018 | 0.009 | -0.5 to 0.5 | dB | transistors |
+| bandwidth | -3 dB, 30 dB | 3.49 | 3.60 | 5.05 | >= 2.5 | MHz | transistors |
+| receive high-pass corner | each code | 12.38 | 14.99 to 15.08 | 21.69 | 10 to 22 | kHz | transistors |
+| wake-up time | en to within 20 mV, 30 dB, 30 mV offset | 1.158 | 1.674 | 1.880 | <= 4 | us | transistors, rs_seq co-simulated |
+| wake-up time | as above, 0 dB | 0.754 | 0.754 | 1.030 | <= 4 | us | transistors, rs_seq co-simulated |
+| recovery from outputs at vdd | 0 dB, both stages forced high, released | 0.195 | 0.509 | 1.355 | <= 4 | us | transistors |
+| receive output offset | 30 dB, 30 mV input offset | -8.01 | -8.01 to 6.99 | 7.34 | -20 to 20 | mV | transistors, mismatch |
+| input offset range | 30 dB, output within 20 mV | +-94.9 | +-100.8 | +-104.3 | at least +-30 | mV | transistors |
+| gain with a tone after wake-up | 500 kHz from ready, 30 dB | -0.221 | -0.102 | -0.047 | -0.5 to 0.5 | dB | transistors, rs_seq co-simulated |
+| active current | receive, 30 dB, reference excluded | | 1.026 | | <= 1.5 (tt) | mA | transistors |
+| power-down current | 85 C, vdd, input pins and rs_seq | 0.099 | 0.138 | 0.278 | <= 2 | uA | transistors, rs_seq as kit cells |
+| phase margin, stage 1 | differential, 0 dB | 66.8 | 74.7 | 79.1 | >= 55 | deg | transistors |
+| phase margin, stage 1 CMFB | | 63.2 | 89.7 | 89.7 | >= 45 | deg | transistors |
+| phase margin, stage 2 | differential, 0 dB | 62.1 | 68.6 | 72.2 | >= 55 | deg | transistors |
+| phase margin, stage 2 CMFB | | 84.1 | 87.5 | 88.2 | >= 45 | deg | transistors |
+| phase margin, servo loop | acquisition, 0 and 30 dB | 74.6 | 77.3 to 82.5 | 83.3 | >= 45 | deg | transistors |
+| phase margin, servo loop | receive, 0 and 30 dB | 89.5 | 89.5 to 89.9 | 89.9 | >= 45 | deg | transistors |
+| phase margin, integrator | differential, acquisition R | 62.4 | 69.2 to 74.1 | 75.3 | >= 45 | deg | transistors |
+| phase margin, integrator CMFB | | 89.5 | 90.9 to 100.6 | 104.9 | >= 45 | deg | transistors |
+| input noise | 1 MHz, 30 dB, estimated from .noise | 15.5 | 19.3 | 22.5 | <= 25 (stretch) | nV/rtHz | transistors |
+| HD3 | 0.8 Vpp differential output, 30 dB | -96.2 | -91.8 | -80.4 | <= -50 (stretch) | dBc | transistors |
+| model against transistors | wake-up time at 30 dB | -0.15 | 0.14 | 1.74 | -10 to 10 | % | model against transistors |
+
+The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The wake-up at 0 dB and the recovery with the outputs at
+vdd are the project's own rows, and so is the input offset range, which is at least the
+30 mV that every bench applies.
+
+The sequencer's own figures come from the same run.
+
+| parameter | value | limit | from |
+|---|---|---|---|
+| logic testbench, failed checks | 0 of 39794 | 0 | rs_seq and the model in Icarus |
+| outputs unknown after reset (clock running, stopped high, stopped low) | 0 | 0 | rs_seq in Icarus |
+| setup slack, slow corner (ss_100C_1v60), 5 % derate | 5.92 ns | >= 0 | routed by the kit's OpenROAD flow |
+| hold slack, slow corner | 0.658 ns | >= 0 | routed |
+| setup slack, fast corner (ff_n40C_1v95), 5 % derate | 8.81 ns | >= 0 | routed |
+| hold slack, fast corner | 0.140 ns | >= 0 | routed |
+| routing violations | 0 | 0 | routed |
+
+The flow times the clock at 20 MHz, so each path between registers keeps 12.5 ns beyond the
+16 MHz that it runs at. The setup slack is set by the 10 ns bound on the asynchronous inputs
+(en, gain, rst_n, acq_cycles) to their first register or to the clock gate.
+
+## Curves
+
+Receive gain against frequency at each code (tt, from the hp bench's sweeps):
+
+![gain against frequency](img/gain_vs_frequency.png)
+
+The receive high-pass corner at each code over the corners. It moves with the corner, because
+it follows res_high_po and the MIM capacitors, but not with the code:
+
+![high-pass corner](img/hp_corner.png)
+
+The wake-up at 30 dB from power-down with a 30 mV input offset, at tt, ss_cold and ff_hot
+(the wake bench, rs_seq co-simulated). The output swings toward the amplified offset while
+the stages come up and the servo starts, then settles with the acquisition corner. At
+ss_cold the stages come up later and the output shows a first step near 0.4 us:
+
+![wake-up](img/wake_30db.png)
+
+Made by `make plots` from the run above.
+
+## Power-down
+
+In power-down every bias is off, every switch that could hold a resistive path from an input
+pin or vdd to vss is open, and rs_seq's flops sit behind the kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1), so only the gate's own clock pin toggles. The pd bench measures
+the whole at 85 C with the 16 MHz clock running and en low, and rs_seq simulated at
+transistor level from the kit's cell netlists of its Yosys netlist.
+
+| share | tt | ss_cold | ff_hot | ss_cold_lowrc |
+|---|---|---|---|---|
+| macro, from vdd | 0.33 nA | 1.18 nA | 0.51 nA | 0.26 nA |
+| macro, from the input pins | 1.22 nA | 1.47 nA | 1.72 nA | 0.93 nA |
+| rs_seq | 136.5 nA | 102.2 nA | 275.6 nA | 97.4 nA |
+| whole (i_pd_ua) | 138.1 nA | 104.9 nA | 277.8 nA | 98.6 nA |
+
+Between clock edges rs_seq draws only 1.2 to 13.5 nA in that bench, so nearly all of its share
+is the clock gate's clock pin. The kit's cell netlists carry no junction areas, and their
+leakage at ff, 100 C reads about 30 times lower in ngspice than in the kit's Liberty (for
+inv_1, 0.48 nW against 14.6 nW), so the transistor-level figure is low. The Liberty at
+ff_100C_1v95, 1.95 V and 16 MHz gives these figures for the same logic:
+
+| netlist | cells | leakage | clock gate's clock pin | logic in all |
+|---|---|---|---|---|
+| Yosys, as the pd bench simulates it | 103 | 0.760 uA | 0.412 uA (50.3 fJ a cycle at 0.6 ns edges) | 1.172 uA |
+| routed by the flow, with 20 port buffers and the clock tree | 147 | 1.078 uA | 0.412 uA | 1.491 uA |
+
+With the routed block's Liberty figure and the macro's 3 nA, power-down takes at most about
+1.5 uA at 85 C, inside the 2 uA limit. At ss_cold the pd run's operating point did not
+converge and ngspice started from its transient fallback; the figure is averaged over two
+whole clock periods after the reset has been released, so it does not depend on that start.
+
+## Layout
+
+Stage 1 with its resistor arrays is drawn in Magic by one script (layout/rs_stage1.tcl) from
+the kit's device generators. It is 235 x 286 um, DRC-clean, LVS-matched in netgen and
+extracted for every bench; its own sign-off (`signoff run signoff/rs_stage1.toml`, the same
+day) ended SIGNOFF PASS with its gain within 0.21 dB at each code. The input pair is an
+ABBA/BAAB common-centroid quad with dummies in one n-well, and Rin1, Rf1 and Rinj are cut
+into near-equal segments and interdigitated with end dummies.
+
+![rs_stage1 layout](img/rs_stage1_layout.png)
+
+The cell is larger than the 200 x 200 um of the floorplan, because each strip's wiring
+channel (one metal2 track a net) takes about 40 % of its height. The cascodes are single
+devices rather than a common-centroid quad, three MIM capacitors (Cx, Cs3/Cs4 and Cv) sit
+beside devices rather than over them, and the common-mode strip is placed under the others
+rather than at the far side. Only stage 1 is drawn. rs_bias, rs_stage2 and rs_servo are
+simulated from their schematics, and rs_seq is placed and routed by the flow as a block of
+its own.
+
+## Limitations
+
+- At the slow corners and 30 dB the integrator's amplifier is starved for a while after a
+  wake. Each OTA's output common mode swings from rail to rail while its bias comes up, the
+  integrator follows stage 2 with both its outputs near ground, and its capacitors keep a
+  common-mode charge that holds OTA3's tail near zero Vsd (the wake bench prints a least tail
+  Vsd of 2.4 mV at ss_cold, 533 mV at tt). The wake at ss_cold still settles in 1.88 us,
+  2.1 us inside the limit.
+- A signal present at the end of acquisition is frozen into the integrator (see Operation).
+- The Q channel, and I/Q gain and corner matching, are not part of this IP.
