@@ -126,7 +126,8 @@ machine, the model bench took 2 min 27 s. A wake run alone on the machine took 2
 (2026-12-20) and 299 s at ss_cold (2026-12-21), so the slowest wake run sits just under the
 5 minutes that the plan gives one run, and goes over it when the sign-off loads every core.
 The layout build takes about 10 s and the synthesis of rs_seq a few seconds. The whole of
-`.ci/run` on a clean clone took @CI_TIME@ on 8 cores.
+`.ci/run` on a clean clone (at 26c549c, empty HOME) took 18 min 11 s on 8 cores, with both
+configurations ending SIGNOFF PASS and 80 tests passed.
 
 ## Running it
 
