@@ -111,9 +111,9 @@ N -320 -170 -320 -100 {lab=iref}
 N -420 -100 -160 -100 {lab=iref}
 N -280 -200 -280 -100 {lab=iref}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 1 {name=MPR
-L=1
-W=16
-nf=4
+L=6
+W=12
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,10 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {10 uA reference diode} -330 -172 0 1 0.2 0.2 {layer=4}
+T {10 uA reference diode;
+strong inversion and 72 um2:
+the copy's error is common
+to all three stages} -330 -172 0 1 0.2 0.2 {layer=4}
 
 N -160 -120 -160 -100 {lab=iref}
 N -160 -180 -160 -200 {lab=pg}
@@ -181,9 +184,9 @@ N 220 -340 220 -230 {lab=vdd}
 N 220 -230 220 -200 {lab=vdd}
 N 220 -170 220 40 {lab=nd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPC
-L=1
-W=16
-nf=4
+L=6
+W=12
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -196,7 +199,8 @@ sb=0
 sd=0
 model=pfet_01v8
 spiceprefix=X}
-T {10 uA, 1:1 copy of MPR} 230 -172 0 0 0.2 0.2 {layer=4}
+T {10 uA, 1:1 copy of MPR,
+0.5 % sigma} 230 -172 0 0 0.2 0.2 {layer=4}
 
 N 0 40 220 40 {lab=nd}
 N 220 40 700 40 {lab=nd}
@@ -229,8 +233,8 @@ N 220 100 220 130 {lab=vss}
 N 220 130 220 200 {lab=vss}
 N 260 40 260 100 {lab=nd}
 C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 1 {name=MND
-L=4
-W=8
+L=8
+W=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,8 +248,9 @@ sb=0
 sd=0
 model=nfet_01v8
 spiceprefix=X}
-T {long L: outputs sit
-0.9 V to vdd-0.5} 230 150 0 0 0.2 0.2 {layer=4}
+T {long L, strong inversion:
+0.46 % sigma a sink;
+outputs sit 0.9 V to vdd-0.5} 230 150 0 0 0.2 0.2 {layer=4}
 
 N 380 40 380 100 {lab=nd}
 N 420 100 420 130 {lab=vss}
@@ -253,8 +258,8 @@ N 420 130 420 200 {lab=vss}
 N 420 70 420 -100 {lab=ib1}
 N 420 -100 780 -100 {lab=ib1}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNO1
-L=4
-W=8
+L=8
+W=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,8 +281,8 @@ N 580 130 580 200 {lab=vss}
 N 580 70 580 -70 {lab=ib2}
 N 580 -70 780 -70 {lab=ib2}
 C {sky130_fd_pr/nfet_01v8.sym} 560 100 0 0 {name=MNO2
-L=4
-W=8
+L=8
+W=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -299,8 +304,8 @@ N 740 130 740 200 {lab=vss}
 N 740 70 740 -40 {lab=ib3}
 N 740 -40 780 -40 {lab=ib3}
 C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MNO3
-L=4
-W=8
+L=8
+W=6
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -304,32 +304,33 @@ N 300 200 300 230 {lab=vss}
 T {63k to n2p with R0P} 240 380 0 0 0.2 0.2 {layer=4}
 N 330 250 470 250 {lab=n2p}
 C {lab_wire.sym} 370 250 0 0 {name=l31 sig_type=std_logic lab=n2p}
-C {sky130_fd_pr/res_high_po.sym} 500 250 1 0 {name=RBP1 W=0.35 L=230.56 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 250 1 0 {name=RBP1 W=0.35 L=240.69 mult=1 model=res_high_po spiceprefix=X}
 N 500 200 500 230 {lab=vss}
-T {half the step to 530k} 440 380 0 0 0.2 0.2 {layer=4}
+T {half the step to 551k,
+for a 14.5 kHz receive corner} 440 380 0 0 0.2 0.2 {layer=4}
 N 530 250 670 250 {lab=nbp}
 C {lab_wire.sym} 620 250 0 0 {name=l32 sig_type=std_logic lab=nbp}
-C {sky130_fd_pr/res_high_po.sym} 700 250 1 0 {name=RBP2 W=0.35 L=230.56 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 250 1 0 {name=RBP2 W=0.35 L=240.69 mult=1 model=res_high_po spiceprefix=X}
 N 700 200 700 230 {lab=vss}
 T {second half} 640 380 0 0 0.2 0.2 {layer=4}
 N 730 250 870 250 {lab=n3p}
 C {lab_wire.sym} 770 250 0 0 {name=l33 sig_type=std_logic lab=n3p}
-C {sky130_fd_pr/res_high_po.sym} 900 250 1 0 {name=RCP1 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 250 1 0 {name=RCP1 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 900 200 900 230 {lab=vss}
 T {1 of 4: string with no tap} 840 380 0 0 0.2 0.2 {layer=4}
 N 930 250 1070 250 {lab=nc1p}
 C {lab_wire.sym} 1020 250 0 0 {name=l34 sig_type=std_logic lab=nc1p}
-C {sky130_fd_pr/res_high_po.sym} 1100 250 1 0 {name=RCP2 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 250 1 0 {name=RCP2 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 1100 200 1100 230 {lab=vss}
 T {as RCP1} 1060 380 0 0 0.2 0.2 {layer=4}
 N 1130 250 1270 250 {lab=nc2p}
 C {lab_wire.sym} 1220 250 0 0 {name=l35 sig_type=std_logic lab=nc2p}
-C {sky130_fd_pr/res_high_po.sym} 1300 250 1 0 {name=RCP3 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 250 1 0 {name=RCP3 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 1300 200 1300 230 {lab=vss}
 T {as RCP1} 1260 380 0 0 0.2 0.2 {layer=4}
 N 1330 250 1470 250 {lab=nc3p}
 C {lab_wire.sym} 1420 250 0 0 {name=l36 sig_type=std_logic lab=nc3p}
-C {sky130_fd_pr/res_high_po.sym} 1500 250 1 0 {name=RCP4 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1500 250 1 0 {name=RCP4 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 1500 200 1500 230 {lab=vss}
 T {as RCP1} 1460 380 0 0 0.2 0.2 {layer=4}
 N 1530 250 1600 250 {lab=sump}
@@ -358,7 +359,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 760 500 0 0 {name=l39 sig_type=std_logic lab=t3}
-T {Ron 1% of 530k} 810 527 0 0 0.2 0.2 {layer=4}
+T {Ron 1% of 551k} 810 527 0 0 0.2 0.2 {layer=4}
 N 800 530 800 600 {lab=sump}
 N 1000 800 1600 800 {lab=sump}
 N 1000 600 1000 670 {lab=sump}
@@ -401,32 +402,32 @@ N 300 1000 300 1030 {lab=vss}
 T {matched to RAP} 240 1180 0 0 0.2 0.2 {layer=4}
 N 330 1050 470 1050 {lab=n2n}
 C {lab_wire.sym} 370 1050 0 0 {name=l45 sig_type=std_logic lab=n2n}
-C {sky130_fd_pr/res_high_po.sym} 500 1050 1 0 {name=RBN1 W=0.35 L=230.56 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 500 1050 1 0 {name=RBN1 W=0.35 L=240.69 mult=1 model=res_high_po spiceprefix=X}
 N 500 1000 500 1030 {lab=vss}
 T {matched to RBP1} 440 1180 0 0 0.2 0.2 {layer=4}
 N 530 1050 670 1050 {lab=nbn}
 C {lab_wire.sym} 620 1050 0 0 {name=l46 sig_type=std_logic lab=nbn}
-C {sky130_fd_pr/res_high_po.sym} 700 1050 1 0 {name=RBN2 W=0.35 L=230.56 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 700 1050 1 0 {name=RBN2 W=0.35 L=240.69 mult=1 model=res_high_po spiceprefix=X}
 N 700 1000 700 1030 {lab=vss}
 T {matched to RBP2} 640 1180 0 0 0.2 0.2 {layer=4}
 N 730 1050 870 1050 {lab=n3n}
 C {lab_wire.sym} 770 1050 0 0 {name=l47 sig_type=std_logic lab=n3n}
-C {sky130_fd_pr/res_high_po.sym} 900 1050 1 0 {name=RCN1 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 1050 1 0 {name=RCN1 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 900 1000 900 1030 {lab=vss}
 T {matched to RCP1} 840 1180 0 0 0.2 0.2 {layer=4}
 N 930 1050 1070 1050 {lab=nc1n}
 C {lab_wire.sym} 1020 1050 0 0 {name=l48 sig_type=std_logic lab=nc1n}
-C {sky130_fd_pr/res_high_po.sym} 1100 1050 1 0 {name=RCN2 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1100 1050 1 0 {name=RCN2 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 1100 1000 1100 1030 {lab=vss}
 T {as RCN1} 1060 1180 0 0 0.2 0.2 {layer=4}
 N 1130 1050 1270 1050 {lab=nc2n}
 C {lab_wire.sym} 1220 1050 0 0 {name=l49 sig_type=std_logic lab=nc2n}
-C {sky130_fd_pr/res_high_po.sym} 1300 1050 1 0 {name=RCN3 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1300 1050 1 0 {name=RCN3 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 1300 1000 1300 1030 {lab=vss}
 T {as RCN1} 1260 1180 0 0 0.2 0.2 {layer=4}
 N 1330 1050 1470 1050 {lab=nc3n}
 C {lab_wire.sym} 1420 1050 0 0 {name=l50 sig_type=std_logic lab=nc3n}
-C {sky130_fd_pr/res_high_po.sym} 1500 1050 1 0 {name=RCN4 W=0.35 L=394.4 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1500 1050 1 0 {name=RCN4 W=0.35 L=409.4 mult=1 model=res_high_po spiceprefix=X}
 N 1500 1000 1500 1030 {lab=vss}
 T {as RCN1} 1460 1180 0 0 0.2 0.2 {layer=4}
 N 1530 1050 1600 1050 {lab=sumn}

@@ -6,6 +6,9 @@ S {}
 E {}
 T {rs_stage2: second gain stage, 0 or 12 dB, fully differential Miller OTA} -2360 -880 0 0 0.6 0.6 {}
 T {input and feedback resistors, p side} -2360 -770 0 0 0.4 0.4 {layer=8}
+T {Each resistor is two 39.8k to 40.0k segments of 1.41 um poly, in series
+or in parallel, so each has 0.10 % sigma with its heads (I/Q gain match).
+Values at tt.} -1760 -790 0 0 0.2 0.2 {layer=4}
 T {input and feedback resistors, n side} -2360 -340 0 0 0.4 0.4 {layer=8}
 T {control buffers} -2300 80 0 0 0.4 0.4 {layer=8}
 T {output stage} -920 -770 0 0 0.4 0.4 {layer=8}
@@ -25,17 +28,28 @@ C {iopin.sym} -2360 40 0 1 {name=p_vss lab=vss}
 
 N -2360 -660 -1960 -660 {lab=inp}
 C {iopin.sym} -2360 -660 0 1 {name=p_inp lab=inp}
-N -2280 -660 -2280 -630 {lab=inp}
+N -2280 -630 -2280 -645 {lab=rap_mid}
+C {lab_pin.sym} -2280 -645 0 0 {name=l75 sig_type=std_logic lab=rap_mid}
 N -2280 -570 -2280 -510 {lab=rap}
 C {lab_wire.sym} -2280 -540 0 0 {name=l1 sig_type=std_logic lab=rap}
-C {sky130_fd_pr/res_high_po.sym} -2280 -600 2 0 {name=RAP
-W=0.35
-L=79.0
+C {sky130_fd_pr/res_high_po.sym} -2280 -600 2 0 {name=RAP1
+W=1.41
+L=171.27
 mult=1
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} -2260 -600 0 1 {name=l2 sig_type=std_logic lab=vss}
-T {0 dB branch, 80.00k with switch at tt} -2270 -558 0 0 0.2 0.2 {layer=4}
+T {0 dB: 80.00k with switch} -2270 -558 0 0 0.2 0.2 {layer=4}
+N -2120 -660 -2120 -630 {lab=inp}
+N -2120 -570 -2120 -545 {lab=rap_mid}
+C {lab_pin.sym} -2120 -545 0 1 {name=l76 sig_type=std_logic lab=rap_mid}
+C {sky130_fd_pr/res_high_po.sym} -2120 -600 2 0 {name=RAP2
+W=1.41
+L=171.27
+mult=1
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} -2100 -600 0 1 {name=l77 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -2300 -480 0 0 {name=SAP
 L=0.15
 W=4
@@ -61,14 +75,25 @@ N -2280 -450 -2280 -420 {lab=sp}
 N -1960 -660 -1960 -630 {lab=inp}
 N -1960 -570 -1960 -510 {lab=rbp}
 C {lab_wire.sym} -1960 -540 0 0 {name=l5 sig_type=std_logic lab=rbp}
-C {sky130_fd_pr/res_high_po.sym} -1960 -600 2 0 {name=RBP
-W=0.35
-L=19.14
+C {sky130_fd_pr/res_high_po.sym} -1960 -600 2 0 {name=RBP1
+W=1.41
+L=172.08
 mult=1
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} -1940 -600 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {12 dB branch, 20.10k with switch at tt} -1950 -558 0 0 0.2 0.2 {layer=4}
+T {12 dB: 20.10k with switch} -1950 -558 0 0 0.2 0.2 {layer=4}
+N -1960 -660 -1800 -660 {lab=inp}
+N -1800 -660 -1800 -630 {lab=inp}
+N -1800 -570 -1800 -545 {lab=rbp}
+C {lab_pin.sym} -1800 -545 0 1 {name=l78 sig_type=std_logic lab=rbp}
+C {sky130_fd_pr/res_high_po.sym} -1800 -600 2 0 {name=RBP2
+W=1.41
+L=172.08
+mult=1
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} -1780 -600 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1980 -480 0 0 {name=SBP
 L=0.15
 W=15.92
@@ -93,17 +118,28 @@ N -1960 -450 -1960 -420 {lab=sp}
 
 N -1640 -660 -1260 -660 {lab=outp}
 C {lab_pin.sym} -1260 -660 0 1 {name=l9 sig_type=std_logic lab=outp}
-N -1640 -660 -1640 -630 {lab=outp}
+N -1640 -630 -1640 -645 {lab=rfp_mid}
+C {lab_pin.sym} -1640 -645 0 0 {name=l80 sig_type=std_logic lab=rfp_mid}
 N -1640 -570 -1640 -510 {lab=rfp}
 C {lab_wire.sym} -1640 -540 0 0 {name=l10 sig_type=std_logic lab=rfp}
-C {sky130_fd_pr/res_high_po.sym} -1640 -600 2 0 {name=RFP
-W=0.35
-L=79.0
+C {sky130_fd_pr/res_high_po.sym} -1640 -600 2 0 {name=RFP1
+W=1.41
+L=171.27
 mult=1
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} -1620 -600 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {same as RAP} -1630 -558 0 0 0.2 0.2 {layer=4}
+T {same as RAP1} -1630 -558 0 0 0.2 0.2 {layer=4}
+N -1480 -660 -1480 -630 {lab=outp}
+N -1480 -570 -1480 -545 {lab=rfp_mid}
+C {lab_pin.sym} -1480 -545 0 1 {name=l81 sig_type=std_logic lab=rfp_mid}
+C {sky130_fd_pr/res_high_po.sym} -1480 -600 2 0 {name=RFP2
+W=1.41
+L=171.27
+mult=1
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} -1460 -600 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1660 -480 0 0 {name=SFP
 L=0.15
 W=4
@@ -129,12 +165,13 @@ N -1640 -450 -1640 -420 {lab=sp}
 N -1320 -660 -1320 -570 {lab=outp}
 N -1320 -510 -1320 -420 {lab=sp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1320 -540 2 0 {name=CFP
-W=6.5
-L=6.5
+W=7
+L=7
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-T {lead, cancels the summing-node pole} -1310 -495 0 0 0.2 0.2 {layer=4}
+T {lead, cancels the summing-node pole;
+larger costs bandwidth at 30 dB} -1310 -495 0 0 0.2 0.2 {layer=4}
 
 N -2280 -420 -1240 -420 {lab=sp}
 N -1240 -420 -1160 -420 {lab=sp}
@@ -148,17 +185,28 @@ T {summing node} -1225 -362 0 0 0.2 0.2 {layer=4}
 
 N -2360 -280 -1960 -280 {lab=inn}
 C {iopin.sym} -2360 -280 0 1 {name=p_inn lab=inn}
-N -2280 -280 -2280 -250 {lab=inn}
+N -2280 -250 -2280 -265 {lab=ran_mid}
+C {lab_pin.sym} -2280 -265 0 0 {name=l83 sig_type=std_logic lab=ran_mid}
 N -2280 -190 -2280 -130 {lab=ran}
 C {lab_wire.sym} -2280 -160 0 0 {name=l16 sig_type=std_logic lab=ran}
-C {sky130_fd_pr/res_high_po.sym} -2280 -220 2 0 {name=RAN
-W=0.35
-L=79.0
+C {sky130_fd_pr/res_high_po.sym} -2280 -220 2 0 {name=RAN1
+W=1.41
+L=171.27
 mult=1
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} -2260 -220 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {matched to RAP} -2270 -178 0 0 0.2 0.2 {layer=4}
+T {matched to RAP1} -2270 -178 0 0 0.2 0.2 {layer=4}
+N -2120 -280 -2120 -250 {lab=inn}
+N -2120 -190 -2120 -165 {lab=ran_mid}
+C {lab_pin.sym} -2120 -165 0 1 {name=l84 sig_type=std_logic lab=ran_mid}
+C {sky130_fd_pr/res_high_po.sym} -2120 -220 2 0 {name=RAN2
+W=1.41
+L=171.27
+mult=1
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} -2100 -220 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -2300 -100 0 0 {name=SAN
 L=0.15
 W=4
@@ -184,14 +232,25 @@ N -2280 -70 -2280 -40 {lab=sn}
 N -1960 -280 -1960 -250 {lab=inn}
 N -1960 -190 -1960 -130 {lab=rbn}
 C {lab_wire.sym} -1960 -160 0 0 {name=l20 sig_type=std_logic lab=rbn}
-C {sky130_fd_pr/res_high_po.sym} -1960 -220 2 0 {name=RBN
-W=0.35
-L=19.14
+C {sky130_fd_pr/res_high_po.sym} -1960 -220 2 0 {name=RBN1
+W=1.41
+L=172.08
 mult=1
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} -1940 -220 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {matched to RBP} -1950 -178 0 0 0.2 0.2 {layer=4}
+T {matched to RBP1} -1950 -178 0 0 0.2 0.2 {layer=4}
+N -1960 -280 -1800 -280 {lab=inn}
+N -1800 -280 -1800 -250 {lab=inn}
+N -1800 -190 -1800 -165 {lab=rbn}
+C {lab_pin.sym} -1800 -165 0 1 {name=l86 sig_type=std_logic lab=rbn}
+C {sky130_fd_pr/res_high_po.sym} -1800 -220 2 0 {name=RBN2
+W=1.41
+L=172.08
+mult=1
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} -1780 -220 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1980 -100 0 0 {name=SBN
 L=0.15
 W=15.92
@@ -216,17 +275,28 @@ N -1960 -70 -1960 -40 {lab=sn}
 
 N -1640 -280 -1260 -280 {lab=outn}
 C {lab_pin.sym} -1260 -280 0 1 {name=l24 sig_type=std_logic lab=outn}
-N -1640 -280 -1640 -250 {lab=outn}
+N -1640 -250 -1640 -265 {lab=rfn_mid}
+C {lab_pin.sym} -1640 -265 0 0 {name=l88 sig_type=std_logic lab=rfn_mid}
 N -1640 -190 -1640 -130 {lab=rfn}
 C {lab_wire.sym} -1640 -160 0 0 {name=l25 sig_type=std_logic lab=rfn}
-C {sky130_fd_pr/res_high_po.sym} -1640 -220 2 0 {name=RFN
-W=0.35
-L=79.0
+C {sky130_fd_pr/res_high_po.sym} -1640 -220 2 0 {name=RFN1
+W=1.41
+L=171.27
 mult=1
 model=res_high_po
 spiceprefix=X}
 C {lab_pin.sym} -1620 -220 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {matched to RFP} -1630 -178 0 0 0.2 0.2 {layer=4}
+T {matched to RFP1} -1630 -178 0 0 0.2 0.2 {layer=4}
+N -1480 -280 -1480 -250 {lab=outn}
+N -1480 -190 -1480 -165 {lab=rfn_mid}
+C {lab_pin.sym} -1480 -165 0 1 {name=l89 sig_type=std_logic lab=rfn_mid}
+C {sky130_fd_pr/res_high_po.sym} -1480 -220 2 0 {name=RFN2
+W=1.41
+L=171.27
+mult=1
+model=res_high_po
+spiceprefix=X}
+C {lab_pin.sym} -1460 -220 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -1660 -100 0 0 {name=SFN
 L=0.15
 W=4
@@ -252,8 +322,8 @@ N -1640 -70 -1640 -40 {lab=sn}
 N -1320 -280 -1320 -190 {lab=outn}
 N -1320 -130 -1320 -40 {lab=sn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1320 -160 2 0 {name=CFN
-W=6.5
-L=6.5
+W=7
+L=7
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
@@ -557,9 +627,9 @@ T {tails off in pd} -530 -566 0 0 0.2 0.2 {layer=4}
 N -640 -550 -180 -550 {lab=ib}
 C {iopin.sym} -640 -550 0 1 {name=p_ib lab=ib}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -600 0 1 {name=MB
-L=1
-W=32
-nf=8
+L=1.5
+W=48
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -578,11 +648,12 @@ N -180 -570 -180 -550 {lab=ib}
 N -180 -550 -100 -550 {lab=ib}
 N -100 -550 -100 -600 {lab=ib}
 N -140 -600 -40 -600 {lab=ib}
-T {10 uA diode} -190 -566 0 1 0.2 0.2 {layer=4}
+T {10 uA diode; 72 um2 with MT's
+216 um2: 1.2 % of tail sigma} -190 -566 0 1 0.2 0.2 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -600 0 0 {name=MT
-L=1
-W=96
-nf=24
+L=1.5
+W=144
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1072,9 +1143,9 @@ N 2090 -570 2090 -520 {lab=tc}
 N 2010 -600 2050 -600 {lab=ib}
 C {lab_pin.sym} 2010 -600 0 0 {name=l66 sig_type=std_logic lab=ib}
 C {sky130_fd_pr/pfet_01v8.sym} 2070 -600 0 0 {name=MCT
-L=1
-W=64
-nf=16
+L=1.5
+W=96
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

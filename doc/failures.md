@@ -299,3 +299,28 @@ The first range bench swept the input offset from 0 to 400 mV in 2 mV steps with
 the cause was not traced), and the run was stopped after 11 minutes at tt. The bench now halves the interval from 0 to 300 mV,
 one operating point a step, to 2 mV on each side at 30 dB alone (16 points, 86 s at tt in the
 sign-off run). Lower codes have larger input resistors, so 30 dB is the narrowest range.
+
+## Stage 2's margin after its resistors grew for matching
+
+Stage 2's resistors were single 0.35 um strips (0.40 to 0.86 % sigma) and were rebuilt as two
+segments of 1.41 um poly each (0.10 %). The larger poly adds capacitance at the summing
+nodes and spreads each resistor into an RC line, so pm_stage2 fell from 62.1 to 58.4 degrees
+at ss_cold_lowrc (loop_s2 on the schematic, signoff sim, 2026-12-21). A larger lead capacitor
+across Rf2 buys the margin back but puts a pole in the closed-loop gain at 1/(2 pi Rf2 Cf):
+at 8 x 8 um the margin was 66.0 degrees and the bandwidth at 30 dB fell to 2.53 MHz at
+ff_hot_highrc, 30 kHz above the specification's floor. At 7 x 7 um the margin is 61.0 degrees
+at ss_cold_lowrc and the bandwidth 2.63 MHz at ff_hot_highrc.
+
+## Tail currents that matched to 3 to 5 %
+
+A 30-sample mismatch run of the channel's operating point at tt (2026-12-21, schematic)
+gave each OTA's tail a sigma of 4.8 % (stage 1), 3.0 % (stage 2) and 3.6 % (servo), and the
+channel's phase at 1 MHz and 30 dB a sigma of 0.55 degrees, so about 2.3 degrees between two
+channels at three sigma. Scaling the reference by 1 % moves that phase by 0.17 degrees, and
+the breakdown follows gm/Id times the Vth mismatch of each mirror: 2.5 % from rs_bias's PMOS
+copy (16/1, common to the three stages), 1.0 % from each NMOS sink (8/4) and 1.3 % from
+stage 2's diode and tail (32/1 and 96/1). rs_bias now runs both mirrors in strong inversion
+(PMOS 12/6, NMOS 6/8: 0.50 % and 0.46 % sigma) and stage 2's diode and tail are 48/1.5 and
+144/1.5 (1.2 %). Stage 2's tail still has to sit in weak inversion for its 0.15 V of Vsd at
+ss_cold, so its mirror gains only by area. The wake at ss_cold went from 1.88 to 1.95 us
+with the larger gates (wake bench, schematic leaves).
