@@ -4,19 +4,28 @@
 set pair_w     10
 set pair_l     0.15
 set pair_nf    20
+set casc_w     20
 set casc_l     0.18
-set tail_w     4.8
-set tail_nf    12
+set casc_nf    40
+set tail_w     42
+set tail_nf    18
+set diode_w    28
+set diode_nf   2
+set mirror_l   3.5
+set ctail_w    17
+set ctail_nf   6
 set load_w     6
 set driver_w   6
 set out_l      2
 set pload_w    4
-set seg_l      {0 9.466 1 9.433 2 9.355 3 9.163}
-set seg_n      {0 8 1 4 2 2 3 1}
+set unit       sky130_fd_pr__res_high_po_2p85
+set seg_l      {0 41.9 1 41.765 2 41.45 3 40.675}
+set seg_s      {0 4 1 2 2 2 3 1}
+set seg_p      {0 1 1 1 2 2 3 2}
 set switch_w   {0 1.8 1 1.795 2 1.79 3 1.785}
 set switch_nf  {0 4 1 8 2 16 3 32}
-set rf_l       9.52
-set rf_n       8
+set rf_l       42.115
+set rf_n       4
 set rinj_l     42.214
 set rinj_n     4
 set rx_l       20
@@ -25,10 +34,10 @@ set rs_l       12.4425
 set switch_l   0.15
 set bias_l     0.5
 set pload_l    1
-set cm_cap     7
+set cm_cap     10
 set miller_cap 30
 set nulling_l  4
-set fb_cap     17
+set fb_cap     15
 set sense_cap  {10 5}
 set vcm_cap    20
 
@@ -55,7 +64,11 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# Centres snap to the grid first: a centre half a grid step off made a 0.255 um via1 cut,
+# which Magic silently leaves out of the GDS
 proc pad {layer x y half} {
+    set x [q $x]
+    set y [q $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -571,37 +584,52 @@ proc inverter {half name in out} {
 # below it
 proc floorplan {} {
     global cursor
-    foreach v {pair_w pair_l pair_nf casc_l tail_w tail_nf load_w driver_w out_l pload_w seg_l seg_n
-               switch_w switch_nf rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l switch_l bias_l pload_l
-               cm_cap miller_cap nulling_l fb_cap sense_cap vcm_cap} { global $v }
+    foreach v {pair_w pair_l pair_nf casc_w casc_l casc_nf tail_w tail_nf diode_w diode_nf mirror_l
+               ctail_w ctail_nf load_w driver_w out_l pload_w unit seg_l seg_s seg_p switch_w switch_nf
+               rf_l rf_n rinj_l rinj_n rx_l rx_n rs_l switch_l bias_l pload_l cm_cap miller_cap
+               nulling_l fb_cap sense_cap vcm_cap} { global $v }
 
     # Input strip
     strip 1
 
-    # Rin1, one interdigitated array with a dummy at each end
-    resistors top rdum1 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
-    foreach b {0 1 2 3} {
-        set n [dict get $seg_n $b]
-        resistors top rin$b sky130_fd_pr__res_high_po_1p41 [dict get $seg_l $b] \
-            [interleave [chain inp sip$b $n rip$b] [chain inn sin$b $n rin$b]]
-    }
-    resistors top rdum2 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
+    # Summing nodes, branch nodes and the tail cross the channel at its left end
+    slot {sp sn sip0 sin0 sip1 sin1 sfp sfn sip2 sin2 sip3 sin3 tail}
 
-    # Rf1 below it, interdigitated the same way
-    resistors bot rdum3 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
-    resistors bot rf sky130_fd_pr__res_high_po_1p41 $rf_l \
-        [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
-    resistors bot rdum4 sky130_fd_pr__res_high_po_1p41 $rf_l {{vss vss}}
-
-    # Switches at the summing nodes
-    gap top 1
-    gap bot 1
-    foreach b {0 1 2 3} {
+    # Switches above the branches they switch
+    foreach b {0 1} {
         fet top swip$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sip$b gs$b sp vss
-        fet bot swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
+        fet top swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
     }
     fet top swfp n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfp pdb sp vss
-    fet bot swfn n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfn pdb sn vss
+    fet top swfn n [dict get $switch_w 0] $switch_l [dict get $switch_nf 0] sfn pdb sn vss
+    foreach b {2 3} {
+        fet top swip$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sip$b gs$b sp vss
+        fet top swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
+    }
+
+    # Input pair and its cascodes
+    quad top
+    fet top m1c p $casc_w $casc_l $casc_nf x1 vcm y1 y1
+    fet top m2c p $casc_w $casc_l $casc_nf x2 vcm y2 y2
+
+    # Rin1 and Rf1 in one row of 2.85 um bars, Rf1 between the 6 and 12 dB branches. Each
+    # branch is its own parallel strings of series segments, p and n interleaved, with a
+    # dummy at each end of the row.
+    resistors bot rdum1 $unit $rf_l {{vss vss}}
+    foreach b {0 1 rf 2 3} {
+        if {$b eq "rf"} {
+            resistors bot rf $unit $rf_l [interleave [chain outp sfp $rf_n rfp] [chain outn sfn $rf_n rfn]]
+            continue
+        }
+        set p {}
+        set n {}
+        for {set k 1} {$k <= [dict get $seg_p $b]} {incr k} {
+            lappend p {*}[chain inp sip$b [dict get $seg_s $b] rip${b}s${k}n]
+            lappend n {*}[chain inn sin$b [dict get $seg_s $b] rin${b}s${k}n]
+        }
+        resistors bot rin$b $unit [dict get $seg_l $b] [interleave $p $n]
+    }
+    resistors bot rdum2 $unit $rf_l {{vss vss}}
 
     # Rinj with the feedback capacitors over it
     gap bot 1
@@ -610,15 +638,9 @@ proc floorplan {} {
     cover bot cfp $fb_cap $fb_cap outp sp 4
     cover bot cfn $fb_cap $fb_cap outn sn [expr {$fb_cap + 7}]
 
-    # Summing nodes and pair drains cross here
-    slot {sp sn y1 y2}
-
-    # Input pair and tail source above, cascodes below
-    quad top
-    fet top mta p $tail_w $bias_l $tail_nf tail ib vdd vdd
-    fet top mtb p $tail_w $bias_l $tail_nf tail ib vdd vdd
-    fet bot m1c p $pair_w $casc_l 80 x1 vcm y1 y1
-    fet bot m2c p $pair_w $casc_l 80 x2 vcm y2 y2
+    # Tail source with its diode beside it
+    fet bot mt p $tail_w $mirror_l $tail_nf tail ib vdd vdd
+    fet bot mpb p $diode_w $mirror_l $diode_nf ib ib vdd vdd
 
     # Load and output strip
     strip 2
@@ -664,7 +686,7 @@ proc floorplan {} {
     fet top msc n 5 0.5 2 csb pdb vss vss
 
     # CMFB amplifier
-    fet bot mtc p 4 0.5 4 ctail ib vdd vdd
+    fet bot mtc p $ctail_w $mirror_l $ctail_nf ctail ib vdd vdd
     fet top mc1 p 5 0.15 2 cmn cs ctail ctail
     fet bot mc2 p 5 0.15 2 cd2 vcm ctail ctail
     fet top mnc1 n 2 0.5 1 cmn cmn vss vss
@@ -681,7 +703,6 @@ proc floorplan {} {
     mim bot cv $vcm_cap $vcm_cap vcm vss
 
     # Bias and power-down
-    fet top mpb p 4 0.5 2 ib ib vdd vdd
     fet top mpd1 p 1 0.5 1 ib pdb vdd vdd
     fet bot mpd2 p 1 0.5 1 cmg pdb vdd vdd
     fet top mnd1 n 1 0.5 1 xm pdx vss vss
