@@ -7,10 +7,10 @@ set pair_nf    20
 set casc_w     20
 set casc_l     0.18
 set casc_nf    40
-set tail_w     42
-set tail_nf    18
-set diode_w    28
-set diode_nf   2
+set tail_w     24.3
+set tail_nf    {16 15}
+set diode_w    14
+set diode_nf   4
 set mirror_l   3.5
 set ctail_w    17
 set ctail_nf   6
@@ -592,8 +592,8 @@ proc floorplan {} {
     # Input strip
     strip 1
 
-    # Summing nodes, branch nodes and the tail cross the channel at its left end
-    slot {sp sn sip0 sin0 sip1 sin1 sfp sfn sip2 sin2 sip3 sin3 tail}
+    # Summing nodes and branch nodes cross the channel at its left end
+    slot {sp sn sip0 sin0 sip1 sin1 sfp sfn sip2 sin2 sip3 sin3}
 
     # Switches above the branches they switch
     foreach b {0 1} {
@@ -607,10 +607,8 @@ proc floorplan {} {
         fet top swin$b n [dict get $switch_w $b] $switch_l [dict get $switch_nf $b] sin$b gs$b sn vss
     }
 
-    # Input pair and its cascodes
+    # Input pair
     quad top
-    fet top m1c p $casc_w $casc_l $casc_nf x1 vcm y1 y1
-    fet top m2c p $casc_w $casc_l $casc_nf x2 vcm y2 y2
 
     # Rin1 and Rf1 in one row of 2.85 um bars, Rf1 between the 6 and 12 dB branches. Each
     # branch is its own parallel strings of series segments, p and n interleaved, with a
@@ -638,9 +636,9 @@ proc floorplan {} {
     cover bot cfp $fb_cap $fb_cap outp sp 4
     cover bot cfn $fb_cap $fb_cap outn sn [expr {$fb_cap + 7}]
 
-    # Tail source with its diode beside it
-    fet bot mt p $tail_w $mirror_l $tail_nf tail ib vdd vdd
-    fet bot mpb p $diode_w $mirror_l $diode_nf ib ib vdd vdd
+    # Cascodes, below the pair
+    fet bot m1c p $casc_w $casc_l $casc_nf x1 vcm y1 y1
+    fet bot m2c p $casc_w $casc_l $casc_nf x2 vcm y2 y2
 
     # Load and output strip
     strip 2
@@ -719,6 +717,12 @@ proc floorplan {} {
     inverter bot g12b g12b gs2
     inverter bot g13a g1_3 g13b
     inverter bot g13b g13b gs3
+
+    # Tail source in two halves across the channel, its diode beside the upper half. Fingers
+    # of 24.3 um keep every p-diff within 15 um of the ring's n-tap (LU.3).
+    fet top mta p $tail_w $mirror_l [lindex $tail_nf 0] tail ib vdd vdd
+    fet bot mtb p $tail_w $mirror_l [lindex $tail_nf 1] tail ib vdd vdd
+    fet top mpb p $diode_w $mirror_l $diode_nf ib ib vdd vdd
 }
 
 set strips {1 2 3}
