@@ -37,7 +37,7 @@ set pload_l    1
 set cm_cap     10
 set miller_cap 30
 set nulling_l  4
-set fb_cap     15
+set fb_cap     14
 set sense_cap  {10 5}
 set vcm_cap    20
 
