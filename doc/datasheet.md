@@ -234,21 +234,44 @@ whole clock periods after the reset has been released, so it does not depend on 
 ## Layout
 
 Stage 1 with its resistor arrays is drawn in Magic by one script (layout/rs_stage1.tcl) from
-the kit's device generators. It is 235 x 286 um, DRC-clean, LVS-matched in netgen and
-extracted for every bench; its own sign-off (`signoff run signoff/rs_stage1.toml`, the same
-day) ended SIGNOFF PASS with its gain within 0.21 dB at each code. The input pair is an
-ABBA/BAAB common-centroid quad with dummies in one n-well, and Rin1, Rf1 and Rinj are cut
-into near-equal segments and interdigitated with end dummies.
+the kit's device generators. It is 242 x 299 um (`make layout` at commit 0eb2195), DRC-clean,
+LVS-matched in netgen and extracted for every bench. Its own sign-off
+(`signoff run signoff/rs_stage1.toml` at 0eb2195, 2026-12-21) ended SIGNOFF PASS, with the
+extracted stage's gain within 0.22 dB at each code (worst -0.218 dB at 18 dB, ff_hot) and the
+planted Rin1 fault caught by LVS.
+
+The input pair is an ABBA/BAAB common-centroid quad with dummies in one n-well. Rin1 and Rf1
+are sized for I/Q gain matching and share one row of 2.85 um poly bars near 42 um long, each
+branch cut to its own length so that the gain stays exact with the source's 100 ohm. Rf1 sits
+between the 6 and 12 dB branches, p and n bars alternate, and a dummy bar closes each end.
+Rinj keeps its four 1.41 x 42.2 um segments. The sigmas below are hand calculations from the
+kit's mismatch model (heads counted), not simulations.
+
+| resistor | segments (series x parallel) | sigma |
+|---|---|---|
+| Rf1, 20 k | 4 x 1 | 0.10 % |
+| Rin1 0 dB | 4 x 1 | 0.10 % |
+| Rin1 6 dB | 2 x 1 | 0.14 % |
+| Rin1 12 dB | 2 x 2 | 0.10 % |
+| Rin1 18 dB | 1 x 2 | 0.145 % |
+| Rf1 / Rinj | | 0.17 % |
+
+The tail's mirror is at L = 3.5 um (diode 56 um, tail 753 um, so the current is 133 uA at tt as
+before), which puts the tail current's sigma from this mirror at 0.54 % at tt and 0.63 % at
+ss_cold with the gm/Id of the operating point. The tail is drawn in two halves of 24.3 um
+fingers on either side of the common-mode strip's channel, with the diode beside the upper
+half.
 
 ![rs_stage1 layout](img/rs_stage1_layout.png)
 
 The cell is larger than the 200 x 200 um of the floorplan, because each strip's wiring
-channel (one metal2 track a net) takes about 40 % of its height. The cascodes are single
-devices rather than a common-centroid quad, three MIM capacitors (Cx, Cs3/Cs4 and Cv) sit
-beside devices rather than over them, and the common-mode strip is placed under the others
-rather than at the far side. Only stage 1 is drawn. rs_bias, rs_stage2 and rs_servo are
-simulated from their schematics, and rs_seq is placed and routed by the flow as a block of
-its own.
+channel (one metal2 track a net) takes about 40 % of its height. The tail and its diode sit
+in the common-mode strip rather than beside the pair, because the input strip has no room for
+them next to the resistor row. The cascodes are single devices rather than a
+common-centroid quad, three MIM capacitors (Cx, Cs3/Cs4 and Cv) sit beside devices rather
+than over them, and the common-mode strip is placed under the others rather than at the far
+side. Only stage 1 is drawn. rs_bias, rs_stage2 and rs_servo are simulated from their
+schematics, and rs_seq is placed and routed by the flow as a block of its own.
 
 ## Limitations
 

@@ -299,3 +299,44 @@ The first range bench swept the input offset from 0 to 400 mV in 2 mV steps with
 the cause was not traced), and the run was stopped after 11 minutes at tt. The bench now halves the interval from 0 to 300 mV,
 one operating point a step, to 2 mV on each side at 30 dB alone (16 points, 86 s at tt in the
 sign-off run). Lower codes have larger input resistors, so 30 dB is the narrowest range.
+
+## Via cuts missing from stage 1's GDS
+
+The first redrawn stage 1 failed LVS with the gain switches split into single fingers. The
+via1 pads of the switches' source straps were there, but the cuts were not: a strap whose
+centre fell half a grid step off gave a 0.255 um via1 area, and Magic writes no cut for a via
+smaller than 0.26 um, without a DRC error. The old floorplan had happened to put every strap
+on the grid. The script now snaps each pad's centre to the 5 nm grid before it draws the pad.
+
+## Common-mode margin lost with the long tail mirror
+
+With the tail source at L = 3.5 um (W = 760 um) for matching, pm_stage1_cm fell from 74 to
+36 degrees at ss_cold_lowrc and to 62 degrees at ss_cold (schematic). The tail's drain
+capacitance (overlap and junction, about 0.4 pF) lets the pair pass the summing nodes' common
+mode into the first-stage loads at a few megahertz, which fights the CMFB. A run with the
+tail's junctions removed gave 41 degrees and one at L = 2 um gave 58, so the capacitance and
+not the bias point was at fault. CX1 and CX2 went from 7 x 7 to 10 x 10 um, which keeps the
+loads diodes for the common mode to higher frequency: 86 to 110 degrees.
+
+## Tail Vsd under 0.15 V at ss_cold after the mirror grew
+
+With the diode, tail and CMFB tail all moved to L = 3.5 um at their old ratios, the tail's
+Vsd read 149.5 mV at ss_cold (153.3 mV before). Cutting the tail's width made it worse, not
+better. The cause was the CMFB tail MTC, which at the longer length carried 19 uA instead of
+17.7 uA, shifted the CMFB's balance and raised the summing nodes' common mode by about 4 mV.
+MTC is now 102/3.5 instead of 112/3.5, and the tail's Vsd is 156.9 mV at ss_cold.
+
+## Tail fingers too far from their n-tap
+
+The first layout of the tail (18 fingers of 42 um) failed DRC rule LU.3: p-diff more than
+15 um from an n-tap in the middle of each finger. The tail is now two halves of 24.3 um
+fingers (16 and 15 of them) on either side of the common-mode strip's channel, with its
+diode beside the upper half, because the input strip had no room for a device that wide.
+
+## Bandwidth at ff_hot_highrc under its aim
+
+The larger Rin1 and Rf1 arrays left the 30 dB bandwidth at 2.66 MHz at ff_hot_highrc on the
+schematic, against an aim of 2.75 MHz. The lead capacitors across Rf1 were at 17 x 17 um; at
+13 x 13 the bandwidth was 2.90 MHz but pm_stage1 fell to 64.8 degrees at ss_cold_lowrc. They
+are now 14 x 14 um: 2.78 MHz at ff_hot_highrc and 61.4 degrees at ss_cold_lowrc, both with
+stage 1 extracted.
