@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readers who had only the
 specification and the plan and who worked concrete cases through it at the worst corner.
-A second reading of the plan found one more case (row 11), and a second review, after the
-first circuit, found rows 12 to 19. Every fault below was fixed in
+A second reading of the plan found one more case (row 11), a second review, after the
+first circuit, found rows 12 to 19, and a third, of the plan for the I/Q pair and the drawn
+leaves, found rows 20 to 24. Every fault below was fixed in
 the plan or in the circuit; none was waived, and no limit was eased. The last column names
 the bench or run that shows the fix, and doc/failures.md records what the simulations found
 afterwards. The device figures in row 1 come from one-device DC runs of the kit's pfet_01v8
@@ -180,3 +181,50 @@ hand calculations, not simulations kept in the project.
        ready comes on time.
      - seq_reset (reset with the clock running, stopped high and stopped low, x_outputs 0)
        and the seq_tb cases of a gain change during power-down, at 1 and 56 cycles.
+   * - 20
+     - Two channels built from the single channel's sizes differ in gain by about 0.31 dB at
+       code 5 at three sigma. The kit's mismatch model gives res_high_po 2.06 % / sqrt(W L)
+       on its body and 6.3 % / sqrt(W) on its head, so stage 2's single 0.35 um strips
+       (0.40 to 0.86 %) and Rin1's one-segment 18 dB branch (0.71 %) dominate.
+     - critical
+     - Every gain-setting resistor is built for a sigma of 0.15 % or less with its heads:
+       stage 1's Rin1 and Rf1 from 2.85 um segments in series and parallel (0.10 to 0.145 %),
+       stage 2's from two 1.41 um segments each (0.10 %). Stage 1 was redrawn to match.
+     - iq_match (iq_gain, 30 samples at tt, ss_cold_lowrc and ff_hot_highrc) with stage 1
+       extracted; stage1_gain on the redrawn layout.
+   * - 21
+     - The pairs run in weak inversion, so each stage's bandwidth follows its tail current,
+       and the mirrors that set the tails (stage 1's 8/0.5 diode, rs_bias's 16/1 copy) give
+       2 to 5 % of current mismatch: a phase difference of several degrees at 1 to 2 MHz.
+     - critical
+     - rs_bias's two mirrors run in strong inversion at long L (0.50 % and 0.46 % sigma);
+       stage 1's mirror is at L = 3.5 and stage 2's at 1.5 with larger area, because their
+       tails must stay in weak inversion for 0.15 V of Vsd at ss_cold. The row is judged at
+       50 kHz, 200 kHz and 1 MHz, and 2 MHz is printed.
+     - iq_match (iq_phase), which also prints each sample's tail currents.
+   * - 22
+     - The receive corner spans 10.9 to 21.7 kHz over the corners and crossings, a spread
+       of 1.99 to 1 in a window of 2.2 to 1, so a 15 kHz nominal leaves 1.4 % at the top.
+     - serious
+     - The receive taps of the servo string are moved for a 14.5 kHz nominal, which leaves
+       about 5 % at each edge. ff_hot_highrc, the low end, becomes a corner of the channel
+       next to ss_cold_lowrc.
+     - hp and bw at all five corners; servo_corner once rs_servo is drawn.
+   * - 23
+     - A wake run simulated a second channel only for its value at time zero, and took up
+       to 313 s under a loaded sign-off. A pair, and later extracted leaves, would take
+       several times that.
+     - serious
+     - The wake benches are command benches: a receive-mode operating point of the same
+       netlist at the same corner gives the final value, and the transient holds only the
+       channels under test. iq_match takes every figure of a code from one AC sweep, and
+       the matching rows run in CI at three corners, the others in make iq-corners.
+     - Run times of every bench in the README; the whole CI's CPU time.
+   * - 24
+     - Both channels of the pair would hang on one ideal supply, so a crosstalk figure
+       would read the simulator's floor and a pair's wake would equal two single wakes.
+     - moderate
+     - The pair's benches feed vdd and vss through a package model shared by both
+       channels (bond wires with decoupling), and the pair's wake has offsets of opposite
+       sign on I and Q.
+     - iq_wake; the crosstalk figure, printed at two package impedances.
