@@ -122,7 +122,7 @@ flow:
 model: $(MODEL_PARAMS)
 
 $(MODEL_PARAMS) &: $(NETLISTS) build/layout/rs_stage1.mag model/blocks.spice model/model_bench.tcl \
-  model/measure.tcl
+  model/deck.tcl model/measure.tcl
 	@mkdir -p build
 	@rm -f $(MODEL_PARAMS)
 	-MODEL_BLOCKS_ONLY=1 signoff sim signoff/reckon_servo.toml model --corner $(MODEL_CORNER_LIST) \

@@ -143,9 +143,10 @@ hand calculations, not simulations kept in the project.
      - Once the dividers open, the nodes float in power-down, and a wake bench that starts
        from the receive state no longer shows a wake from a long power-down.
      - serious
-     - The wake runs start from the power-down operating point, and a second channel held
-       in receive gives the final value at t = 0. The 30 dB wake prints OTA3's least tail
-       Vsd after the bias is up (tail3_vsd_min_mv).
+     - The wake runs start from the power-down operating point, and a receive-mode
+       operating point of the same netlist, in a run of its own, gives the final value (at
+       first a second channel held in receive gave it at t = 0). The 30 dB wake prints
+       OTA3's least tail Vsd after the bias is up (tail3_vsd_min_mv).
      - wake, wake0 at every corner; latch0.
    * - 16
      - Rin1 from whole units misses the branch ratios, because the source's 100 ohm is part

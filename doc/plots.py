@@ -72,9 +72,12 @@ def hp_corners(run, out):
 def wake(run, out):
     fig, (full, zoom) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for corner in WAKE_CORNERS:
-        data = numpy.loadtxt(run / "spec" / "wake" / corner / "wake.dat", ndmin=2)
-        if data.shape[1] != 4:
-            sys.exit(f"wake.dat at {corner}: {data.shape[1]} columns, not 4")
+        path = run / "spec" / "wake" / corner / "wake.dat"
+        with open(path) as handle:
+            names = handle.readline().split()
+        if names != ["time", "vout", "final", "ready"]:
+            sys.exit(f"wake.dat at {corner}: columns {names}, not time vout final ready")
+        data = numpy.loadtxt(path, ndmin=2, skiprows=1)
         time_us = (data[:, 0] - 1e-6) * 1e6
         final_mv = data[0, 2] * 1e3
         full.plot(time_us, data[:, 1] * 1e3, color=COLOURS[corner], linewidth=0.8, label=corner)

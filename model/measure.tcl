@@ -68,8 +68,8 @@ proc measure::column {columns name} {
     return [dict get $columns $name]
 }
 
-# Settling as benches/include/settle.spice takes it: the last sample after t_en at which the
-# value differs from final by more than tolerance, less t_en, or 0 when there is none.
+# Settling as the wake benches take it: the last sample after t_en at which the value
+# differs from final by more than tolerance, less t_en, or 0 when there is none.
 proc measure::settle {times values final t_en {tolerance 0.02}} {
     set last 0.0
     foreach t $times v $values {

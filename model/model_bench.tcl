@@ -3,7 +3,7 @@
 # model's parameters, the model's wake in Icarus with rs_seq, the transistors' wake, and
 # their agreement.
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 set root [pwd]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
@@ -15,53 +15,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
 set blocks_only [expr {[info exists env(MODEL_BLOCKS_ONLY)] && $env(MODEL_BLOCKS_ONLY)}]
 set kit_verilog [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set t_en 1.0e-6
-
-# Every include is copied into the deck with $ROOT spelled out, because ngspice expands
-# $ROOT in an .include line but not in d_cosim's sim_args.
-proc flatten {file} {
-    global root
-    set channel [open $file r]
-    set text [string map [list {$ROOT} $root] [read $channel]]
-    close $channel
-    set result {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
-            append result "* $line\n" [flatten $path]
-        } else {
-            append result $line \n
-        }
-    }
-    return $result
-}
-
-proc write_deck {name title parameters body} {
-    global env
-    set channel [open $name.sp w]
-    puts $channel $title
-    puts $channel ".include $env(SIGNOFF_HEADER)"
-    puts $channel ".include $env(SIGNOFF_NETLIST)"
-    foreach {parameter value} $parameters {
-        puts $channel ".param $parameter=$value"
-    }
-    puts -nonewline $channel [flatten $body]
-    puts $channel ".end"
-    close $channel
-}
-
-proc run_ngspice {name} {
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        error "ngspice $name failed: $message"
-    }
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small} $line]} {
-            error "ngspice $name: $line"
-        }
-    }
-    return [measure::figures $name.log]
-}
 
 proc write_parameters {file parameters} {
     set channel [open $file w]
@@ -94,13 +47,11 @@ proc waveform {file} {
 
 if {[catch {
     cd $env(SIGNOFF_DIR)
-    set channel [open .spiceinit w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $channel
+    deck::spiceinit
 
     # block runs
-    write_deck blocks "model: block runs at $env(SIGNOFF_CORNER)" {} $root/model/blocks.spice
-    set figures [run_ngspice blocks]
+    deck::write blocks "model: block runs at $env(SIGNOFF_CORNER)" {} $root/model/blocks.spice
+    set figures [deck::run blocks]
 
     # parameters, and the state that the start-up reaches
     set parameters [measure::parameters $figures]
@@ -123,9 +74,9 @@ if {[catch {
         lassign [waveform wake_model.dat] times values
         set t_wake_model [measure::settle $times $values $final_model $t_en]
 
-        write_deck wake "model: transistor wake at $env(SIGNOFF_CORNER)" \
+        deck::write wake "model: transistor wake at $env(SIGNOFF_CORNER)" \
             [list t_en 1u gain_code 5 t_stop 8.5u] $root/model/wake_tran.spice
-        run_ngspice wake
+        deck::run wake
         lassign [waveform wake.dat] times values
         set t_wake_tran [measure::settle $times $values [fig vout_dc] $t_en]
         if {$t_wake_tran <= 0} {

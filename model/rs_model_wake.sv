@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// The model's wake run, as benches/wake.sp runs the transistors: rs_seq wakes the channel at
+// The model's wake run, as benches/wake_bench.tcl runs the transistors: rs_seq wakes the channel at
 // t_en with a 30 mV input offset at 30 dB and 56 acquisition cycles of a 16 MHz clock. A
 // second channel, powered from the start and held in acquisition, settles to the receive
 // operating point and gives the final value. The differential output is written every

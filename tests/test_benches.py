@@ -1,4 +1,4 @@
-"""Known-answer tests of the measurements in the bench includes (settle.spice, loop.spice)."""
+"""Known-answer tests of the measurements in the bench includes (loop.spice, range_search.spice)."""
 
 import cmath
 import math
@@ -28,29 +28,6 @@ def run_case(tmp_path, name, edit=None):
             except ValueError:
                 figures.setdefault(parts[0].strip(), []).append(None)
     return figures, result.stdout + result.stderr
-
-
-def test_settle_takes_the_last_exit(tmp_path):
-    figures, log = run_case(tmp_path, "settle_case.sp")
-    assert figures["t_wake_us"] == [pytest.approx(2.2333, abs=0.003)], log
-    assert figures["t_ready_us"] == [pytest.approx(3.5005, abs=0.002)], log
-    assert figures["final_mv"] == [pytest.approx(10.0, abs=0.01)], log
-
-
-def test_settle_sees_an_excursion_of_either_sign(tmp_path):
-    # the late excursion moved to outn: the difference now dips instead of rising
-    def flip(text):
-        text = text.replace("3u 0.61 3.2u 0.64 3.3u 0.61", "3u 0.61 3.2u 0.61 3.3u 0.61")
-        return text.replace("Vn outn 0 0.6", "Vn outn 0 pwl(0 0.6 3u 0.6 3.2u 0.63 3.3u 0.6 6u 0.6)")
-    figures, log = run_case(tmp_path, "settle_case.sp", flip)
-    assert figures["t_wake_us"] == [pytest.approx(2.2333, abs=0.003)], log
-
-
-def test_settle_is_zero_inside_the_band(tmp_path):
-    def calm(text):
-        return text.replace("1.1u 1.2 2u 0.65 2.5u 0.61 3u 0.61 3.2u 0.64 3.3u 0.61", "1.1u 0.62 2u 0.61")
-    figures, log = run_case(tmp_path, "settle_case.sp", calm)
-    assert figures["t_wake_us"] == [pytest.approx(0.0, abs=1e-9)], log
 
 
 def expected_margin(gain, poles, loading):

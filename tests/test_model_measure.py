@@ -25,8 +25,8 @@ def write_wave(path, time, vout):
 
 
 def settle_case(tmp_path, late_sign=1.0, final=0.01):
-    # As tests/cases/settle_case.sp: a large excursion after the enable edge at 1 us, then a
-    # late one of 30 mV that leaves the 20 mV band from 3.1333 to 3.2333 us.
+    # A large excursion after the enable edge at 1 us, then a late one of 30 mV that leaves
+    # the 20 mV band from 3.1333 to 3.2333 us.
     time = numpy.arange(0, 6e-6 + 1e-13, 1e-9)
     points = [0, 1e-6, 1.1e-6, 2e-6, 2.5e-6, 3e-6, 3.2e-6, 3.3e-6, 6e-6]
     values = [0, 0, 0.59, 0.04, 0, 0, 0.03 * late_sign, 0, 0]

@@ -1,4 +1,0 @@
-wake: enable edge to a settled output at 30 dB with a 30 mV input offset, rs_seq co-simulated
-.param t_en=1u gain_code=5 t_stop=8.5u
-.include $ROOT/benches/include/wake_run.spice
-.end

@@ -117,17 +117,18 @@ and times it alone at the slow and fast corners with a 5 % derate. A planted log
 ## Run times
 
 Each simulation is one thread. In the sign-off run above, on 8 cores with the other runs
-beside it, each wake took 265 to 313 s (it simulates two channels), each wake0 245 to 267 s,
-each func 100 to 116 s, each model bench 143 to 204 s (its block runs, the model in Icarus
-and one transistor wake), the flow 118 s, each pd run 65 to 150 s and each range search 47
-to 152 s, from the run folders' file times. The whole sign-off took 14 min 51 s, and the
-rs_stage1 sign-off about 30 s. Run by itself at tt with `-j 1`, beside other work on the
-machine, the model bench took 2 min 27 s. A wake run alone on the machine took 265 s at tt
-(2026-12-20) and 299 s at ss_cold (2026-12-21), so the slowest wake run sits just under the
-5 minutes that the plan gives one run, and goes over it when the sign-off loads every core.
-The layout build takes about 10 s and the synthesis of rs_seq a few seconds. The whole of
-`.ci/run` on a clean clone (at 26c549c, empty HOME) took 18 min 11 s on 8 cores, with both
-configurations ending SIGNOFF PASS and 80 tests passed.
+beside it, each wake took 265 to 313 s and each wake0 245 to 267 s (each then simulated a
+second channel for its final value), each func 100 to 116 s, each model bench 143 to 204 s
+(its block runs, the model in Icarus and one transistor wake), the flow 118 s, each pd run
+65 to 150 s and each range search 47 to 152 s, from the run folders' file times. The whole
+sign-off took 14 min 51 s, and the rs_stage1 sign-off about 30 s. Run by itself at tt with
+`-j 1`, beside other work on the machine, the model bench took 2 min 27 s. The wake benches
+have since taken their final value from an operating point of their own and simulate one
+channel (doc/records.md): beside other runs on the machine (2026-12-21), wake took 115 s at
+tt and 201 s at ss_cold and wake0 157 s and 193 s, where the old wake deck took 297 s at tt
+beside the same runs. The layout build takes about 10 s and the synthesis of rs_seq a few
+seconds. The whole of `.ci/run` on a clean clone (at 26c549c, empty HOME) took 18 min 11 s
+on 8 cores, with both configurations ending SIGNOFF PASS and 80 tests passed.
 
 ## Running it
 

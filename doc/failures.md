@@ -18,7 +18,10 @@ The wake bench first ran `op` in receive mode for the final value and then the t
 Icarus refuses to run a second analysis in the same process ("This VVP simulation has
 already run and can not be reused"), so the transient gave nothing. The bench now runs one
 transient that starts with static receive-mode controls, so its initial operating point is
-the final value, and hands the controls to rs_seq, still in power-down, 10 ns later.
+the final value, and hands the controls to rs_seq, still in power-down, 10 ns later. That
+took a second channel, held in receive beside the one that wakes, which doubled the run
+time; benches/wake_bench.tcl now runs the operating point as an ngspice run of its own
+before the transient's.
 
 ## Loaded DC gain near 40 dB in every OTA
 
@@ -299,3 +302,28 @@ The first range bench swept the input offset from 0 to 400 mV in 2 mV steps with
 the cause was not traced), and the run was stopped after 11 minutes at tt. The bench now halves the interval from 0 to 300 mV,
 one operating point a step, to 2 mV on each side at 30 dB alone (16 points, 86 s at tt in the
 sign-off run). Lower codes have larger input resistors, so 30 dB is the narrowest range.
+
+## The pair's wake took eight and a half minutes
+
+The first iq_wake run (benches/wake_bench.tcl iq) took 8 min 38 s at tt beside other runs: a
+21 s operating point and a 487 s transient. Over the first 3 us, against one channel's wake,
+the pair has twice the equations (8725 against 4397), so each Newton iteration took 2.2
+times the device load time and four times Sparse's factoring, and the package's bond wires
+and decoupling (2 nH against 200 pF, ringing near 180 MHz) took 1.4 times the iterations.
+Either run also keeps 37 to 46 time points in every 62.5 ns clock period, even in
+power-down: after each of the four breakpoints of the clock's pulse ngspice restarts at a
+tenth of a step and doubles it back, so the clock sets most of the time points of every
+co-simulated run. The pair's decks now use KLU (`.options klu`), which gives the same t_wake
+as Sparse to the sample at tt, and the transient SPICE's own trtol of 7 (`xtrtol=7`) in
+place of the 1 that ngspice sets beside XSPICE devices, which moves t_wake by +2.5 ns at tt
+and -15 ns at ss_cold. A run then took 253 s at tt and 309 s at ss_cold beside other runs,
+still over the 4 minutes that a run is given. Two clocks without breakpoints were tried: a
+digital oscillator (d_osc) driving rs_seq directly, in the one-channel deck, stopped the
+co-simulation ("time reversal ... in Icarus Shim VPI", the analog side rejecting a step that
+Icarus had already passed), and a B source drawing the same 1 ns edges cut the pair's
+accepted time points threefold at ss_cold (186 s against 272 s for the transient) but moved
+ready by 9 ns and t_wake by -6 ns in the one-channel wake, because the bridge then sees each
+edge at whatever step crosses it. Neither is in the benches. Source stepping in place of
+gmin stepping also found a second operating point for the pair's receive mode, 0.44 V across
+each channel's outputs, where gmin stepping finds the 0.24 mV that the one-channel bench
+finds, so the final-value run keeps ngspice's default order.

@@ -28,10 +28,11 @@ carries those lags. Its receive corners A2 kinj / (2 pi R C) (14.9 kHz at tt, 12
 ## Agreement with the transistors
 
 The model bench (`signoff sim signoff/reckon_servo.toml model`) wakes the model under rs_seq
-as benches/wake.sp wakes the transistors (30 dB, 30 mV input offset, 56 acquisition cycles
-at 16 MHz, en at 1 us), runs the transistor wake of one channel under d_cosim with the final
-value from the block runs' operating point, and takes t_wake of both as
-benches/include/settle.spice does. The row model_wake holds wake_err_pct within 10 %.
+as the wake bench (benches/wake_bench.tcl) wakes the transistors (30 dB, 30 mV input offset,
+56 acquisition cycles at 16 MHz, en at 1 us), runs the transistor wake of one channel under
+d_cosim with the final value from the block runs' operating point, and takes t_wake of both
+with measure::settle (model/measure.tcl), as the wake bench does. The row model_wake holds
+wake_err_pct within 10 %.
 
 | corner | t_wake model (us) | t_wake transistors (us) | wake_err_pct | bench run time |
 |---|---|---|---|---|
@@ -55,6 +56,26 @@ machine, the bench took 2 min 27 s. The bench also prints the model's own figure
 | swing_out_v (differential) | 1.75 | 1.59 | 1.89 | 1.58 |
 | slew_out_v_per_us | 34.1 | 29.4 | 39.1 | 36.9 |
 | step_rx_uv (switch step at srvp/srvn) | -0.009 | 0.005 | -0.061 | 0.005 |
+
+## The wake benches' final value
+
+benches/wake.sp and benches/wake0.sp took the final value from a second channel held in
+receive beside the one that wakes, whose operating point at t = 0 gave it. The wake bench
+(benches/wake_bench.tcl) now runs that receive-mode operating point as an ngspice run of its
+own and then the transient of one channel. Both ways once at tt on 2026-12-21, the old decks
+at 1162d31 and the new bench, each with `signoff sim signoff/reckon_servo.toml wake --corner
+tt` (and wake0), beside other runs on the machine, run times from the run folders' file
+times:
+
+| bench | final value (mV), old / new | t_wake_us, old / new | run time, old / new |
+|---|---|---|---|
+| wake (30 dB) | 0.35617490 / 0.356175 | 1.67421 / 1.67421 | 297 s / 115 s (op 6 s) |
+| wake0 (0 dB) | 0.04445406 / 0.0444541 | 0.753678 / 0.753678 | 414 s / 157 s (op 11 s) |
+
+The final values agree to the six digits that the new bench prints (0.1 nV), and t_wake,
+t_ready_us (3.637) and tail3_vsd_min_mv (533.22 at 30 dB) are unchanged. At ss_cold the new
+bench reads 1.88023 us at 30 dB and 1.02999 us at 0 dB (201 s and 193 s, both benches side
+by side), as the sign-off run of 1af2161 did.
 
 ## Long records
 
