@@ -368,6 +368,7 @@ schematic, against an aim of 2.75 MHz. The lead capacitors across Rf1 were at 17
 13 x 13 the bandwidth was 2.90 MHz but pm_stage1 fell to 64.8 degrees at ss_cold_lowrc. They
 are now 14 x 14 um: 2.78 MHz at ff_hot_highrc and 61.4 degrees at ss_cold_lowrc, both with
 stage 1 extracted.
+
 ## The pair's wake took eight and a half minutes
 
 The first iq_wake run (benches/wake_bench.tcl iq) took 8 min 38 s at tt beside other runs: a
