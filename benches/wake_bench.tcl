@@ -1,17 +1,9 @@
 #!/usr/bin/env tclsh
-# Command bench of the wake-up at one corner, rs_seq co-simulated:
-#   wake   one channel at 30 dB (gain code 5), 30 mV input offset
-#   wake0  one channel at 0 dB (gain code 0), 30 mV input offset
-#   iq     the I/Q pair at 30 dB, +30 mV offset on I and -30 mV on Q, supply through the
-#          package model
-# Two decks: the receive-mode operating point of the same netlist at the gain code, which
-# gives each output its final value, then the transient from the power-down operating point,
-# in which rs_seq wakes the macro at t_en. They are apart because the co-simulated sequencer
-# allows one analysis a run (doc/failures.md). t_wake_us is the last exit from 20 mV about
-# the final value after the enable edge, the later of the two channels' for the pair.
+# Wake-up at one corner under rs_seq (modes wake, wake0, iq), or the figures of a finished
+# run with --read DIR MODE VDD.
 #
-#   tclsh benches/wake_bench.tcl wake|wake0|iq           in signoff, from the project's root
-#   tclsh benches/wake_bench.tcl --read DIR MODE VDD     the figures of a finished run's folder
+# The co-simulated sequencer allows one analysis a run, so the receive-mode operating point
+# that gives each output its final value is a deck of its own, ahead of the transient.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] model deck.tcl]
 
