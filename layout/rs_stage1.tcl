@@ -7,12 +7,12 @@ set pair_nf    20
 set casc_w     20
 set casc_l     0.18
 set casc_nf    40
-set tail_w     24.3
-set tail_nf    {16 15}
-set diode_w    14
+set tail_w     23.9
+set tail_nf    {9 9}
+set diode_w    8
 set diode_nf   4
-set mirror_l   3.5
-set ctail_w    17
+set mirror_l   2
+set ctail_w    9.7
 set ctail_nf   6
 set load_w     6
 set driver_w   6
