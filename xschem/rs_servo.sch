@@ -354,12 +354,14 @@ C {lab_pin.sym} 360 500 0 0 {name=l38 sig_type=std_logic lab=t2}
 T {Ron 2% of 63k} 410 527 0 0 0.2 0.2 {layer=4}
 N 400 530 400 600 {lab=sump}
 N 800 250 800 470 {lab=n3p}
-C {sky130_fd_pr/nfet3_01v8.sym} 780 500 0 0 {name=T3P W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 780 500 0 0 {name=T3P W=4 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 760 500 0 0 {name=l39 sig_type=std_logic lab=t3}
-T {Ron 1% of 551k} 810 527 0 0 0.2 0.2 {layer=4}
+T {as T1P: the source sits at 0.6 V, so at ss_cold the
+body effect leaves little overdrive, and at minimum W
+the Vth spread moved the receive corner by 25 %} 810 527 0 0 0.2 0.2 {layer=4}
 N 800 530 800 600 {lab=sump}
 N 1000 800 1600 800 {lab=sump}
 N 1000 600 1000 670 {lab=sump}
@@ -379,12 +381,12 @@ C {lab_pin.sym} 1160 700 0 0 {name=l41 sig_type=std_logic lab=t2b}
 T {0.72x T2P, like U1P} 1210 727 0 0 0.2 0.2 {layer=4}
 N 1200 730 1200 800 {lab=sump}
 N 1400 600 1400 670 {lab=sump}
-C {sky130_fd_pr/nfet3_01v8.sym} 1380 700 0 0 {name=U3P W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 700 0 0 {name=U3P W=2.9 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1360 700 0 0 {name=l42 sig_type=std_logic lab=t3b}
-T {full size: t3 on draws here} 1410 727 0 0 0.2 0.2 {layer=4}
+T {as U1P} 1410 727 0 0 0.2 0.2 {layer=4}
 N 1400 730 1400 800 {lab=sump}
 
 T {input string n} 0 890 0 0 0.5 0.5 {}
@@ -451,7 +453,7 @@ C {lab_pin.sym} 360 1300 0 0 {name=l52 sig_type=std_logic lab=t2}
 T {matched to T2P} 410 1327 0 0 0.2 0.2 {layer=4}
 N 400 1330 400 1400 {lab=sumn}
 N 800 1050 800 1270 {lab=n3n}
-C {sky130_fd_pr/nfet3_01v8.sym} 780 1300 0 0 {name=T3N W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 780 1300 0 0 {name=T3N W=4 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -476,7 +478,7 @@ C {lab_pin.sym} 1160 1500 0 0 {name=l55 sig_type=std_logic lab=t2b}
 T {matched to U2P} 1210 1527 0 0 0.2 0.2 {layer=4}
 N 1200 1530 1200 1600 {lab=sumn}
 N 1400 1400 1400 1470 {lab=sumn}
-C {sky130_fd_pr/nfet3_01v8.sym} 1380 1500 0 0 {name=U3N W=0.42 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet3_01v8.sym} 1380 1500 0 0 {name=U3N W=2.9 L=0.15 nf=1 mult=1 body=vss model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
