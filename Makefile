@@ -17,7 +17,7 @@ MODEL_CORNER_LIST := tt,ss_cold,ff_hot
 MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/spec/model/%/model_params.txt)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists seq cells layout layout-png plots test signoff crossings flow clean seq-tb seq-reset model bursts sweeps
+.PHONY: all netlists seq cells layout layout-png plots test signoff crossings iq-corners flow clean seq-tb seq-reset model bursts sweeps
 
 all: netlists seq cells layout
 
@@ -67,6 +67,12 @@ crossings: all
 	@mkdir -p build
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 \
 	  --out build/crossings | tee build/crossings.log
+
+# the pair's matching bench at the two corners that CI leaves out, recorded in doc/records.md
+iq-corners: all
+	@mkdir -p build
+	signoff sim signoff/reckon_servo_iq.toml iq_match --corner ss_cold,ff_hot -j 2 \
+	  --out build/iq_corners | tee build/iq_corners.log
 
 clean:
 	rm -rf build
