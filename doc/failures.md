@@ -299,3 +299,54 @@ The first range bench swept the input offset from 0 to 400 mV in 2 mV steps with
 the cause was not traced), and the run was stopped after 11 minutes at tt. The bench now halves the interval from 0 to 300 mV,
 one operating point a step, to 2 mV on each side at 30 dB alone (16 points, 86 s at tt in the
 sign-off run). Lower codes have larger input resistors, so 30 dB is the narrowest range.
+
+## I/Q matching of the first pair over its rows at tt
+
+The first run of iq_match on the pair (`signoff sim signoff/reckon_servo_iq.toml iq_match
+--corner tt`, 30 samples, stage 1 extracted and the other leaves from their schematics)
+missed most of the pair's matching rows. As mean plus and minus three sigma:
+
+| figure | codes 0 to 2 | code 3 | codes 4 and 5 | limit |
+|---|---|---|---|---|
+| I less Q gain at 200 kHz | -0.21 to 0.19 dB | -0.29 to 0.29 dB | -0.34 to 0.38 dB | ±0.1 dB |
+| I less Q phase at 1 MHz | -0.97 to 0.91 deg (code 0) | | -3.09 to 2.86 deg (code 5) | ±1 deg |
+| I less Q corner | -2.10 to 1.98 % | -2.10 to 1.98 % | -3.08 to 3.17 % | ±2 % |
+
+The phase at 50 and 200 kHz is met (at most 0.63 degree). The gain is set by the
+gain-setting resistors, whose heads dominate at their present sizes: stage 2's Rin2 and Rf2
+are single 0.35 um strips and Rin1's 18 dB branch is one 1.41 x 9.16 um segment, so the
+spread grows with the code. The phase at 1 MHz follows the tails, and the tail probes of the
+same run print a sigma of 4.3 to 5.4 % for stage 1's tail (the mirror chain from each
+channel's reference, with the tail device's own spread left out), 3.0 % for stage 2's and
+3.3 % for the servo's. The corner's extra spread at codes 4 and 5 comes from the servo's
+R string taps for g2. Fix: every gain-setting resistor at a sigma of at most 0.15 % with its
+heads (about W L >= 180 um2, wide or in parallel segments), and the mirrors that set the
+tails (rs_bias's and each stage's diode) sized for the phase at 1 MHz. That resizing is
+under way, and the rows stand as written.
+
+## An iq_match sample takes three times its budget
+
+A sample of iq_match was planned at no more than 30 s on one thread. The tt run above took
+47 min 55 s for 30 samples with one other simulation beside it (65 to 134 s a sample, 94 s
+of CPU on average). Six operating points take nearly all of it: the channel's operating
+point never converges by plain Newton iteration and needs gmin stepping every time, about
+600 iterations a point for the pair without mismatch and 500 to 1,700 with it (10,416 in
+one sample against 3,667 for the same deck without mismatch). KLU in place of Sparse and
+skipping the first Newton attempt (`.option klu noopiter`) brought the deck without mismatch
+from 173 s to 58 s on the same loaded machine. A larger gmin (1e-9), looser vntol and abstol, gminfactor from 3 to 1000,
+source stepping, and ngspice's transient operating point did not shorten it, and node sets
+from a converged point gave nothing on the channel's own nodes. No fix yet: every sample
+still makes six operating points from scratch, so CI's three corners at 30 samples cost
+about 140 CPU-minutes for this bench alone.
+
+## The full-scale crosstalk read the transient's own error
+
+iq_supply first took the crosstalk from its transient: a 0.8 Vpp tone at 200 kHz on I, and
+Q's differential output at that frequency over two whole periods. It read -185.2 dBc with the
+nominal package and -183.5 dBc with the wires four times as long, and -195.7 dBc once the
+same deck ran with KLU: a figure that follows the solver and not the package is the
+transient's own error, near 1e-11 V. Without mismatch the pair is symmetric enough that the
+coupling at the tone lies below it. The bench now takes the crosstalk in small signal with I
+alone driven: -199.0 dBc nominal and -187.0 dBc at four times the package's R and L, which
+moves by the 12 dB that a path through the package's impedance predicts. The transient's
+figure stays printed as a bound.
