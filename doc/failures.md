@@ -350,3 +350,16 @@ coupling at the tone lies below it. The bench now takes the crosstalk in small s
 alone driven: -199.0 dBc nominal and -187.0 dBc at four times the package's R and L, which
 moves by the 12 dB that a path through the package's impedance predicts. The transient's
 figure stays printed as a bound.
+
+## The receive corner's spread at ss_cold with the second stage at 0 dB
+
+`make iq-corners` (iq_match at ss_cold and ff_hot, 30 samples) found the receive corner at
+ss_cold spreading far more at codes 0 to 3, where g2 is low, than anywhere else. Over the 60
+channels of the ss_cold run it lies between 8.96 and 12.81 kHz (sigma 6.1 %), against 12.65
+to 13.06 kHz at codes 4 and 5 and a sigma near 0.5 % at tt and ff_hot at every code. The
+distribution has a long low tail, and two channels of 60 fall under the specification's
+10 kHz, which the hp bench cannot see because it runs without mismatch. The spread does not
+follow the tail currents that the same runs print (correlation under 0.25 with each). Not yet
+traced. The g2-low receive tap is the integrator's smallest input resistance, so a switch in
+that path whose on-resistance is a large share of it at ss and -40 C would act this way. Note
+that iq_corner_c0 to c3 read about ±29 % at ss_cold for this reason.

@@ -118,3 +118,52 @@ bench reads 0.75 us at tt). The model's start-up is taken from a 30 dB run, and 
 30 dB wake that the model is compared on.
 
 ![gain sweeps](img/model_sweeps.png)
+
+## The I/Q pair's matching at ss_cold and ff_hot
+
+CI judges the pair's matching rows at tt, ss_cold_lowrc and ff_hot_highrc. `make iq-corners`
+runs the same bench at the specification's other two corners (`signoff sim
+signoff/reckon_servo_iq.toml iq_match --corner ss_cold,ff_hot -j 2 --out build/iq_corners`,
+30 fixed-seed samples a corner, stage 1 extracted and the other leaves from their
+schematics). It was run on 2026-12-21 at commit 4b31105 and took 48 min with two runs side by
+side (94 CPU-minutes). Every figure is mean plus and minus three sigma. The tt column comes
+from the same bench at tt on commit 86674d6, whose iq_match deck differs in one comment only.
+Every gain row missed at every corner. At ss_cold the phase rows met only at code 0 and
+200 kHz and at code 5 and 50 or 200 kHz, and every corner row missed. At ff_hot every phase
+row but code 5 at 1 MHz met, and so did the corner rows of codes 0 to 3.
+
+| row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| iq_gain_c0 | -0.163 to 0.153 | -0.171 to 0.169 | -0.163 to 0.152 | ±0.1 dB |
+| iq_gain_c1 | -0.214 to 0.190 | -0.214 to 0.201 | -0.214 to 0.189 | ±0.1 dB |
+| iq_gain_c2 | -0.168 to 0.165 | -0.166 to 0.176 | -0.168 to 0.164 | ±0.1 dB |
+| iq_gain_c3 | -0.289 to 0.294 | -0.282 to 0.298 | -0.288 to 0.291 | ±0.1 dB |
+| iq_gain_c4 | -0.257 to 0.283 | -0.262 to 0.298 | -0.256 to 0.280 | ±0.1 dB |
+| iq_gain_c5 | -0.343 to 0.376 | -0.341 to 0.384 | -0.340 to 0.371 | ±0.1 dB |
+| iq_phase_c0_50k | -0.33 to 0.30 | -3.39 to 3.45 | -0.34 to 0.31 | ±1 deg |
+| iq_phase_c0_200k | -0.21 to 0.20 | -0.86 to 0.88 | -0.21 to 0.19 | ±1 deg |
+| iq_phase_c0_1m | -0.97 to 0.91 | -1.04 to 1.02 | -0.92 to 0.86 | ±1 deg |
+| iq_phase_c5_50k | -0.48 to 0.48 | -0.43 to 0.44 | -0.55 to 0.55 | ±1 deg |
+| iq_phase_c5_200k | -0.63 to 0.59 | -0.66 to 0.62 | -0.60 to 0.56 | ±1 deg |
+| iq_phase_c5_1m | -3.09 to 2.86 | -3.23 to 3.05 | -2.93 to 2.68 | ±1 deg |
+| iq_corner_c0 to c3 (worst) | -2.10 to 1.98 | -28.7 to 29.0 | -1.88 to 1.74 | ±2 % |
+| iq_corner_c4, c5 (worst) | -3.08 to 3.17 | -2.84 to 2.94 | -2.85 to 2.91 | ±2 % |
+
+The 2 MHz phase, printed and judged by no row, reads -1.94 to 1.83 degrees at code 0 and
+-5.65 to 5.23 at code 5 at tt (-2.08 to 2.05 and -5.87 to 5.55 at ss_cold, -1.84 to 1.72 and
+-5.37 to 4.93 at ff_hot).
+
+The tail probes print each OTA's tail current as its mirror gives it (the tail device's own
+spread left out). Mean and sigma over the 60 currents of each corner's 30 samples:
+
+| tail | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| stage 1 | 131.0 uA, 4.8 % | 116.7 uA, 5.4 % | 138.5 uA, 4.3 % |
+| stage 2 | 29.6 uA, 3.0 % | 27.6 uA, 3.5 % | 30.6 uA, 2.7 % |
+| servo | 19.0 uA, 3.3 % | 17.0 uA, 4.0 % | 20.4 uA, 3.0 % |
+
+At ss_cold the receive corner at codes 0 to 3 (g2 low) spreads far more than elsewhere: over
+the 60 channels it runs from 8.96 to 12.81 kHz (sigma 6.1 %), against 12.65 to 13.06 kHz at
+codes 4 and 5 and a sigma near 0.5 % at tt and ff_hot. The low tail reaches under the
+specification's 10 kHz in two channels of 60. The spread does not follow any tail current
+(correlation under 0.25), and it is not yet traced.
