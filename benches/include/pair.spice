@@ -1,13 +1,13 @@
-* The I/Q pair as its benches see it: the board's supply (source Vdd on vdd_board) reaches the
-* pads vdd and vss through the package model, and node 0 is the board's ground. Each channel
-* has its own 10 uA reference sunk from iref_i or iref_q and its own input source, on node
-* sig_i or sig_q, and every output has 1 pF to the chip's vss.
+* The pair as the benches see it: the board's supply through the package (node 0 is the
+* board's ground), a 10 uA reference sunk from each of iref_i and iref_q, each channel's input
+* source on its own signal node (sig_i, sig_q), and 1 pF from each output to the chip's vss.
 .include $ROOT/spice/reckon_servo.spice
 .include $ROOT/spice/reckon_servo_iq.spice
 .include $ROOT/benches/include/source.spice
 .include $ROOT/benches/include/package.spice
+.param package_scale=1
 Vdd vdd_board 0 {vdd}
-xpackage vdd_board vdd vss rs_package
+xpackage vdd_board vdd vss rs_package scale={package_scale}
 Iref_i iref_i 0 10u
 Iref_q iref_q 0 10u
 xsrc_i inip inin sig_i rs_source
