@@ -452,7 +452,12 @@ channels of the ss_cold run it lies between 8.96 and 12.81 kHz (sigma 6.1 %), ag
 to 13.06 kHz at codes 4 and 5 and a sigma near 0.5 % at tt and ff_hot at every code. The
 distribution has a long low tail, and two channels of 60 fall under the specification's
 10 kHz, which the hp bench cannot see because it runs without mismatch. The spread does not
-follow the tail currents that the same runs print (correlation under 0.25 with each). Not yet
-traced. The g2-low receive tap is the integrator's smallest input resistance, so a switch in
-that path whose on-resistance is a large share of it at ss and -40 C would act this way. Note
-that iq_corner_c0 to c3 read about ±29 % at ss_cold for this reason.
+follow the tail currents that the same runs print (correlation under 0.25 with each).
+
+The cause is the tap switch that closes the g2-low receive string (T3P/T3N in rs_servo). Its
+source and drain sit at the summing node's 0.6 V, so at ss and -40 C the body effect leaves
+it about 0.1 V of overdrive, and at the minimum width of 0.42 um its threshold spread over
+mismatch was 0.87 to 1.13 V. A 30-sample run of one channel at ss_cold and code 0
+(2026-12-21, schematic) showed its on-resistance from 7.6 to 399 k and the corner from 9.87 to
+12.46 kHz. The switch and its charge dummy now have T1's sizes (W 4 and 2.9 um): the same run
+gives 0.64 to 1.0 k and 12.45 to 12.64 kHz (sigma 0.29 %).
