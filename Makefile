@@ -17,7 +17,7 @@ MODEL_CORNER_LIST := tt,ss_cold,ff_hot
 MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/spec/model/%/model_params.txt)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists seq cells layout layout-png plots test signoff crossings iq-corners flow clean seq-tb seq-reset model bursts sweeps
+.PHONY: all netlists seq cells layout layout-png plots test signoff crossings iq iq-corners flow clean seq-tb seq-reset model bursts sweeps
 
 all: netlists seq cells layout
 
@@ -68,10 +68,14 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 \
 	  --out build/crossings | tee build/crossings.log
 
-# the pair's matching bench at the two corners that CI leaves out, recorded in doc/records.md
+# The I/Q pair's sign-off, outside CI for now (signoff/pending says why), and its matching
+# bench at the two corners that its rows leave out; doc/records.md keeps what they print
+iq: all
+	signoff run iq/reckon_servo_iq.toml
+
 iq-corners: all
 	@mkdir -p build
-	signoff sim signoff/reckon_servo_iq.toml iq_match --corner ss_cold,ff_hot -j 2 \
+	signoff sim iq/reckon_servo_iq.toml iq_match --corner ss_cold,ff_hot -j 2 \
 	  --out build/iq_corners | tee build/iq_corners.log
 
 clean:
