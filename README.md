@@ -1,9 +1,11 @@
 # reckon-servo
 
-reckon-servo is one I channel of a duty-cycled receive baseband gain macro for a low-power
-zero-IF radio, on SKY130 (sky130A, 1.62 to 1.98 V, -40 to 85 C). It gives 0 to 30 dB of
-differential gain in 6 dB steps and wakes from power-down to a settled, offset-free output
-within 4 us.
+reckon-servo is a duty-cycled receive baseband gain macro for a low-power zero-IF radio, on
+SKY130 (sky130A, 1.62 to 1.98 V, -40 to 85 C). It gives 0 to 30 dB of differential gain in
+6 dB steps and wakes from power-down to a settled, offset-free output within 4 us. It comes
+as one channel, reckon_servo, and as an I/Q pair, reckon_servo_iq: two channels under one
+set of controls, sized so that I and Q match in gain, phase and high-pass corner, as an image-
+rejecting receiver needs.
 
 A zero-IF mixer leaves tens of millivolts of DC at baseband, and 30 dB of gain turns that into
 clipping. The channel removes it with a DC servo: an active-RC integrator senses the second
@@ -11,7 +13,7 @@ stage's output and injects current through fixed resistors Rinj into the first s
 virtual grounds. The servo loop gain is A2 Rf1 / (s Rinj R C), whatever the first stage's code,
 so the integrator's input resistor R switches with the second stage's code and the high-pass
 corner stays put. R also switches between a 500 kHz acquisition corner, used for the first
-3.5 us after each wake, and a 15 kHz receive corner. Only R switches, so the integrator keeps
+3.5 us after each wake, and a 14.5 kHz receive corner. Only R switches, so the integrator keeps
 its charge. The technique follows the DC offset cancellation loop with a constant high-pass
 pole in "A direct-conversion WLAN transceiver baseband with DC offset compensation and carrier
 leakage reduction" (section 2.2).
@@ -38,6 +40,7 @@ leakage reduction" (section 2.2).
 | rs_stage2 | xschem/rs_stage2.sch | OTA2, Rin2 (0 or 12 dB), Rf2 |
 | rs_servo | xschem/rs_servo.sch | OTA3, switched R string, C, reset of C in pd |
 | reckon_servo | spice/reckon_servo.spice | the analog top level with its wire loads |
+| reckon_servo_iq | spice/reckon_servo_iq.spice | the I and Q channels, one set of controls, a reference pin each |
 | rs_seq | rtl/rs_seq.sv | wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
 | rs_model | model/rs_model.sv | timed real-number model of the channel, with parameters from block simulations |
 

@@ -48,3 +48,8 @@ C raise fc), and both are inside their limits. The figures of the first circuit 
 changes (stage 2 at 52.3 deg at ss_cold_lowrc, stage 1 at 54.5 deg there once extracted) are
 in doc/failures.md. The loop benches' tails keep 153 mV (OTA1), 157 mV (OTA2) and 162 mV
 (OTA3) at the slow crossings. Each loop_s1 run took 15 to 59 s, with four runs beside it, and the whole target 4 min 53 s.
+
+These figures come from the design before it was resized for I/Q matching (2026-12-21).
+Since then ss_cold_lowrc and ff_hot_highrc are both corners of signoff/reckon_servo.toml, so
+CI holds every row of the channel there, and `make crossings` runs the other two crossings
+with them. The resized design has not yet been run at ss_cold_typrc and ff_hot_low.
