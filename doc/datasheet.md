@@ -256,11 +256,12 @@ kit's mismatch model (heads counted), not simulations.
 | Rin1 18 dB | 1 x 2 | 0.145 % |
 | Rf1 / Rinj | | 0.17 % |
 
-The tail's mirror is at L = 3.5 um (diode 56 um, tail 753 um, so the current is 133 uA at tt as
-before), which puts the tail current's sigma from this mirror at 0.54 % at tt and 0.63 % at
-ss_cold with the gm/Id of the operating point. The tail is drawn in two halves of 24.3 um
-fingers on either side of the common-mode strip's channel, with the diode beside the upper
-half.
+The tail's mirror is at L = 2 um (diode 32 um, tail 430.2 um, so the current is 133 uA at tt
+as before). At L = 3.5 um it matched better, but its gates took the 10 uA from rs_bias about a
+microsecond to charge in every wake. The spread of the tail current from rs_bias's reference
+copy to the tail's gate is 0.9 % (one sigma, tail probes of iq_match at tt, 30 samples,
+2026-12-21). The tail is drawn in two halves of 23.9 um fingers on either side of the
+common-mode strip's channel, with the diode beside the upper half.
 
 ![rs_stage1 layout](img/rs_stage1_layout.png)
 

@@ -461,3 +461,17 @@ mismatch was 0.87 to 1.13 V. A 30-sample run of one channel at ss_cold and code 
 (2026-12-21, schematic) showed its on-resistance from 7.6 to 399 k and the corner from 9.87 to
 12.46 kHz. The switch and its charge dummy now have T1's sizes (W 4 and 2.9 um): the same run
 gives 0.64 to 1.0 k and 12.45 to 12.64 kHz (sigma 0.29 %).
+
+## The wake a microsecond late with stage 1's long mirror
+
+With stage 1's diode, tail and CMFB tail at L = 3.5 um for matching, the whole sign-off of
+2026-12-21 (stage 1 extracted) read the 30 dB wake at 2.14 to 3.19 us and the 0 dB wake at
+1.71 to 2.23 us, against 1.16 to 1.88 and 0.75 to 1.03 us before, and the model bench failed
+at every corner: its start-up run (1.2 us) ended before the integrator's summing nodes came
+within 5 mV. The three gates come to about 3,200 um2, near 30 pF on the ib line, and in a wake
+only rs_bias's 10 uA pulls that line down from vdd. At L = 2 um with the same ratios
+(diode 32 um, tail 430.2 um, CMFB tail 58.2 um) the gates are a third as large: wake0 reads
+1.29 us at tt, the 30 dB wake 2.74 us at ff_hot_highrc, and the model bench agrees within
+0.3 % at tt. The tail current's spread from the mirror grows from 0.54 to about 0.9 %, and the
+phase between I and Q at 1 MHz and 30 dB still holds with 0.82 degrees at three sigma
+(iq_match at tt, 30 samples).
