@@ -78,7 +78,7 @@ end
 * power-down to active at 30 dB in acquisition, pd falling at 20 ns
 alter vacq pwl = [ 0 $&vdd_level 1 $&vdd_level ]
 alter vpd pwl = [ 0 $&vdd_level 20n $&vdd_level 21n 0 ]
-tran 1n 1.2u
+tran 1n 2.5u
 let vout = v(outp) - v(outn)
 let v1 = v(xdut.o1p) - v(xdut.o1n)
 let vsrv = v(xdut.srvp) - v(xdut.srvn)

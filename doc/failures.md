@@ -475,3 +475,11 @@ only rs_bias's 10 uA pulls that line down from vdd. At L = 2 um with the same ra
 0.3 % at tt. The tail current's spread from the mirror grows from 0.54 to about 0.9 %, and the
 phase between I and Q at 1 MHz and 30 dB still holds with 0.82 degrees at three sigma
 (iq_match at tt, 30 samples).
+
+## The model's start-up run too short at the hot corners
+
+After the resize the stages come up later in a wake, and at ff_hot and ff_hot_highrc the model
+bench's power-down-to-active run (1.2 us) ended before the output reached half its amplified
+offset, or before the integrator's summing nodes came within 5 mV, so the bench stopped with
+"the value never reaches". The run now lasts 2.5 us. At ff_hot and ff_hot_highrc the model
+then reads -0.06 % and -0.58 % against the transistors (signoff sim, 2026-12-21).
