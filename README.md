@@ -117,6 +117,53 @@ kit's stock OpenROAD flow for sky130hd (flow/flow.tcl), which routes it with no 
 and times it alone at the slow and fast corners with a 5 % derate. A planted logic fault
 (tests/faults/gain_clamp_after_compare.patch) is caught by the testbench.
 
+## The I/Q pair
+
+spice/reckon_servo_iq.spice places two channels, I and Q, under one set of control pins, so
+one rs_seq wakes both, holds both in acquisition and changes both codes together. Each channel
+keeps its own bias, vcm sense and servo and takes its own 10 uA reference (iref_i, iref_q).
+What the pair adds is matching, and the channel is sized for it from the kit's own mismatch
+models. Every gain-setting resistor has a sigma of 0.15 % or less with its head counted:
+stage 1's Rin1 and Rf1 are 2.85 um poly in series and parallel segments, stage 2's are two
+1.41 um segments each. rs_bias's two mirrors run in strong inversion, and stage 1's and stage
+2's tail mirrors are at L = 2 and 1.5 um with more area, because their tails must stay in
+weak inversion for 0.15 V of Vsd at ss_cold. The servo's g2-low receive tap is switched by a
+4 um device, since a minimum-width one spread the receive corner by 25 % at ss_cold. The
+pair's benches feed vdd and vss through a package model that both channels share
+(benches/include/package.spice: a 2 mm bond wire to each pad, 200 pF of decoupling).
+
+The pair's configuration is iq/reckon_servo_iq.toml, with rows of the project's own. It runs
+by `make iq`, outside CI: an iq_match sample takes about 87 s of CPU, because each of its six
+operating points needs gmin stepping, and the matching rows at three corners with their fault
+would add some 260 CPU-minutes to CI's budget of 150 (signoff/pending). The figures below come
+from `signoff sim iq/reckon_servo_iq.toml` on 2026-12-21 at commits 91b24a0 (iq_match at tt)
+and fe552e1 (the rest), whose circuits are the same, with stage 1 extracted and the other
+leaves from their schematics. Each matching figure is the worst of mean plus and minus three
+sigma over 30 fixed-seed samples and over the codes (and frequencies) of its rows.
+
+| row | limit | tt | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|
+| iq_gain, I less Q gain at 200 kHz, codes 0 to 5 | ±0.1 dB | ±0.062 | -0.120 at code 0, missed | ±0.063 |
+| iq_phase, codes 0 and 5, 50 kHz and 200 kHz | ±1 deg | ±0.17 | ±0.59 | ±0.21 |
+| iq_phase, codes 0 and 5, 1 MHz | ±1 deg | ±0.82 | ±0.74 | ±0.98 |
+| iq_corner, (fc I less fc Q) / fc, codes 0 to 5 | ±2 % | ±0.91 | -3.04 at code 0, missed | ±0.82 |
+| iq_wake, both outputs within 20 mV, 30 dB, +30 / -30 mV | <= 4 us | 2.12 | not run | not run |
+| iq_active, receive, 30 dB | <= 3.0 mA (tt) | 2.00 | | |
+| iq_powerdown, 85 C, with rs_seq as cells | <= 2 uA | 0.142 | not run | not run |
+
+At ss_cold_lowrc iq_gain and iq_corner miss at codes 0 and 1 (-0.120 and -0.109 dB, -3.04
+and -2.27 %). One sample of the 30 carries it: it reads -0.118 dB and -3.02 % at code 0, with
+an error that shrinks as stage 1's gain rises, while the other 29 lie within 0.065 dB. Its
+cause is not yet traced, and the four rows stand in signoff/pending after this second
+attempt. The phase at 2 MHz is printed and judged by no row: its sigma is 0.48 degrees at code 5 at tt
+(1.45 degrees at three sigma). Crosstalk from I to Q through the package and the shared
+controls, in small signal with I alone driven at 30 dB, is -198.3 dBc with the nominal package
+and -186.2 dBc with its wires four times as long (iq_supply at tt). Without mismatch the pair is
+symmetric, so this is the floor that its layout will raise. The other corners of the pair,
+and its planted fault (tests/faults/iq_gain_lines_crossed.patch, Q's g1_1 and g1_2 crossed,
+which moves I less Q by 6 dB at codes 1, 2 and 4 without mismatch), have not been run by
+signoff on this design. doc/records.md keeps the pair's runs, those before the resize too.
+
 ## Run times
 
 Each simulation is one thread. In the sign-off run above, on 8 cores with the other runs

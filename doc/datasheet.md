@@ -4,7 +4,7 @@ reckon-servo is one I channel of a receive baseband gain macro for a duty-cycled
 radio on SKY130 (sky130A). It amplifies the mixer's differential output by 0 to 30 dB in
 6 dB steps and removes the mixer's DC offset with a servo loop whose high-pass corner does not
 move with the gain. Its sequencer, rs_seq, brings the channel from power-down to a settled,
-offset-free output in under 2 us at every corner, so the radio can sleep between short
+offset-free output in under 3 us at every corner, so the radio can sleep between short
 bursts.
 
 The channel has two resistive-feedback stages (0 to 18 dB in 6 dB steps, then 0 or 12 dB)
@@ -12,7 +12,7 @@ and an active-RC integrator that senses the second stage's output and injects cu
 through fixed resistors Rinj into the first stage's virtual grounds. The servo loop gain is
 A2 Rf1 / (s Rinj R C) whatever the first stage's code, so the integrator's input resistor R
 switches with the second stage's code and the corner stays at the same frequency. R also
-switches between a 500 kHz corner while the channel acquires its offset and a 15 kHz corner
+switches between a 500 kHz corner while the channel acquires its offset and a 14.5 kHz corner
 in receive. Only R switches, so the integrator keeps its charge through every change. The
 technique follows the DC offset cancellation loop with a constant high-pass pole in "A
 direct-conversion WLAN transceiver baseband with DC offset compensation and carrier leakage
@@ -91,7 +91,7 @@ rst_n is asynchronous in both edges, so it must be released while en is low.
 
 Note that an in-band signal present at the switch to receive is frozen into the integrator.
 The acquisition corner sits at 500 kHz, so the servo follows a tone near it, and the switch
-to receive keeps what it held as an offset that the 15 kHz receive corner removes slowly
+to receive keeps what it held as an offset that the 14.5 kHz receive corner removes slowly
 (a time constant of about 10 us at 30 dB). The model's gain sweeps show it: with a 5 mV,
 200 kHz tone present, a change to code 5 settles into 20 mV only after 16 to 24 us. The
 radio should keep its input quiet, or its tone well above 500 kHz, until ready rises.
@@ -283,4 +283,5 @@ schematics, and rs_seq is placed and routed by the flow as a block of its own.
   Vsd of 2.4 mV at ss_cold, 533 mV at tt). The wake at ss_cold still settles in 1.88 us,
   2.1 us inside the limit.
 - A signal present at the end of acquisition is frozen into the integrator (see Operation).
-- The Q channel, and I/Q gain and corner matching, are not part of this IP.
+- The I/Q pair (reckon_servo_iq) and its matching figures are not yet in this datasheet. The
+  README gives them, and doc/records.md the runs behind them.
