@@ -140,9 +140,10 @@ bench reads 0.75 us at tt). The model's start-up is taken from a 30 dB run, and 
 
 ![gain sweeps](img/model_sweeps.png)
 
-## The I/Q pair's matching at ss_cold and ff_hot
+## The I/Q pair's matching before the resize, at ss_cold and ff_hot
 
-CI judges the pair's matching rows at tt, ss_cold_lowrc and ff_hot_highrc. `make iq-corners`
+This record is of the pair before its resistors and mirrors were sized for matching. The
+pair's matching rows are judged at tt, ss_cold_lowrc and ff_hot_highrc. `make iq-corners`
 runs the same bench at the specification's other two corners (`signoff sim
 signoff/reckon_servo_iq.toml iq_match --corner ss_cold,ff_hot -j 2 --out build/iq_corners`,
 30 fixed-seed samples a corner, stage 1 extracted and the other leaves from their
@@ -188,3 +189,48 @@ the 60 channels it runs from 8.96 to 12.81 kHz (sigma 6.1 %), against 12.65 to 1
 codes 4 and 5 and a sigma near 0.5 % at tt and ff_hot. The low tail reaches under the
 specification's 10 kHz in two channels of 60. The spread does not follow any tail current
 (correlation under 0.25), and it is not yet traced.
+
+## The I/Q pair's matching after the resize
+
+After the resistors and tail mirrors were sized for matching (the README's section on the
+pair), iq_match was run at tt (`signoff sim iq/reckon_servo_iq.toml iq_match --corner tt -j 5`,
+commit 91b24a0, 9 min 23 s and 43 CPU-minutes for 30 samples) and at the two corners that its
+rows name (`--corner ss_cold_lowrc` and `--corner ff_hot_highrc`, commit fe552e1, run side by
+side with the sign-off's CI run), all on 2026-12-21 with stage 1 extracted and the other leaves
+from their schematics. Mean less and plus three sigma of 30 fixed-seed samples:
+
+| row | tt | ss_cold_lowrc | ff_hot_highrc | limit |
+|---|---|---|---|---|
+| iq_gain_c0 | -0.045 to 0.048 | -0.120 to 0.110 | -0.044 to 0.047 | ±0.1 dB |
+| iq_gain_c1 | -0.062 to 0.059 | -0.109 to 0.094 | -0.063 to 0.060 | ±0.1 dB |
+| iq_gain_c2 | -0.055 to 0.057 | -0.083 to 0.083 | -0.055 to 0.058 | ±0.1 dB |
+| iq_gain_c3 | -0.047 to 0.046 | -0.076 to 0.072 | -0.047 to 0.046 | ±0.1 dB |
+| iq_gain_c4 | -0.053 to 0.055 | -0.079 to 0.081 | -0.053 to 0.055 | ±0.1 dB |
+| iq_gain_c5 | -0.051 to 0.049 | -0.087 to 0.086 | -0.049 to 0.048 | ±0.1 dB |
+| iq_phase_c0_50k | -0.13 to 0.12 | -0.59 to 0.52 | -0.09 to 0.09 | ±1 deg |
+| iq_phase_c0_200k | -0.06 to 0.06 | -0.14 to 0.13 | -0.06 to 0.07 | ±1 deg |
+| iq_phase_c0_1m | -0.26 to 0.29 | -0.25 to 0.29 | -0.33 to 0.36 | ±1 deg |
+| iq_phase_c5_50k | -0.11 to 0.12 | -0.27 to 0.27 | -0.09 to 0.10 | ±1 deg |
+| iq_phase_c5_200k | -0.15 to 0.17 | -0.13 to 0.15 | -0.19 to 0.21 | ±1 deg |
+| iq_phase_c5_1m | -0.74 to 0.82 | -0.63 to 0.74 | -0.90 to 0.98 | ±1 deg |
+| iq_corner_c0 | -0.91 to 0.85 | -3.04 to 2.66 | -0.82 to 0.79 | ±2 % |
+| iq_corner_c1 | -0.89 to 0.84 | -2.27 to 1.99 | -0.82 to 0.79 | ±2 % |
+| iq_corner_c2 | -0.87 to 0.83 | -1.74 to 1.54 | -0.82 to 0.80 | ±2 % |
+| iq_corner_c3 | -0.82 to 0.80 | -1.44 to 1.29 | -0.82 to 0.80 | ±2 % |
+| iq_corner_c4 | -0.66 to 0.69 | -1.80 to 1.69 | -0.76 to 0.80 | ±2 % |
+| iq_corner_c5 | -0.66 to 0.69 | -1.48 to 1.43 | -0.77 to 0.81 | ±2 % |
+
+Every row is met at tt and ff_hot_highrc, the thinnest being the phase at 1 MHz and code 5 at
+ff_hot_highrc (0.98 degrees). At ss_cold_lowrc the gain and corner rows of codes 0 and 1 miss,
+and one sample carries it: sample 7 reads -0.118 dB and -3.02 % at code 0, -0.083 dB and
+-1.93 % at code 1 and -0.045 dB at code 2, an error that shrinks as stage 1's gain rises, while
+the other 29 samples stay within 0.065 dB at code 0. Its tail currents are unremarkable
+(stage 1 119.4 and 120.2 uA). It is not yet traced. The phase at 2 MHz, judged by no row, has a
+sigma of 0.48 degrees at code 5 at tt, 0.44 at ss_cold_lowrc and 0.55 at ff_hot_highrc. The
+tail probes read stage 1's tail at a sigma of 0.9 % at tt (mean 124.7 uA).
+
+`make iq-corners` (ss_cold and ff_hot) has not been run on the resized pair. The same day,
+`signoff sim iq/reckon_servo_iq.toml iq_wake iq_supply iq_pd --corner tt` (commit fe552e1, 8 min
+39 s) gave iq_wake 2.124 us for both channels with 1.70 mV of droop across the pads, iq_active
+2.004 mA, iq_powerdown 0.142 uA at 85 C, and crosstalk from I to Q of -198.3 dBc with the
+nominal package and -186.2 dBc with its bond wires four times as long.
