@@ -483,3 +483,14 @@ bench's power-down-to-active run (1.2 us) ended before the output reached half i
 offset, or before the integrator's summing nodes came within 5 mV, so the bench stopped with
 "the value never reaches". The run now lasts 2.5 us. At ff_hot and ff_hot_highrc the model
 then reads -0.06 % and -0.58 % against the transistors (signoff sim, 2026-12-21).
+
+## One pair of 30 off at ss_cold_lowrc after the resize
+
+With every gain-setting resistor at 0.15 % or less and the tail mirrors enlarged, iq_match
+met every row at tt and ff_hot_highrc, but at ss_cold_lowrc the gain and corner rows of codes
+0 and 1 missed (-0.120 dB and -3.04 % at three sigma at code 0). A single sample makes the
+miss: at code 0 it reads -0.118 dB and -3.02 %, and its error falls as stage 1's gain rises
+(-0.045 dB at code 2), while the other 29 samples lie within 0.065 dB. An error that scales
+with stage 1's noise gain points at stage 1's input side or its loop at the cold, slow corner
+rather than at the resistors, whose share is the same at every code. Not yet traced; the rows
+stand in signoff/pending.
