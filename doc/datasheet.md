@@ -123,48 +123,50 @@ document.
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/reckon_servo.toml` on
-2026-12-21 at commit 1af2161, which ended SIGNOFF PASS. Stage 1 is simulated from its
-extracted layout (Magic, wiring capacitance) and rs_bias, rs_stage2 and rs_servo from their
-schematics, with junction areas and the estimated wire loads between the leaves. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff,
-1.98 V, 85 C, low R and C) and ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C). Min and max
-are taken over the four corners and, where a row prints one value per code or mode, over
-those too. Typ is tt. The offset is the mean less and plus three sigma of 30 fixed-seed
-mismatch samples at each corner but ss_cold_lowrc. "Transistors" in the last column means the
-whole channel at transistor level with stage 1 extracted and the other leaves schematic.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone at commit 0f4023d
+(2026-12-21), where `signoff run signoff/reckon_servo.toml` ended SIGNOFF PASS. Stage 1 is
+simulated from its extracted layout (Magic, wiring capacitance) and rs_bias, rs_stage2 and
+rs_servo from their schematics, with junction areas and the estimated wire loads between the
+leaves. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot
+(ff, 1.98 V, 85 C, low R and C), ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C) and
+ff_hot_highrc (ff, 1.98 V, 85 C, high R and C). Min and max are taken over the five corners
+and, where a row prints one value per code or mode, over those too. Typ is tt. The offset is
+the mean less and plus three sigma of 30 fixed-seed mismatch samples at tt, ss_cold and
+ff_hot. "Transistors" in the last column means the whole channel at transistor level with
+stage 1 extracted and the other leaves schematic.
 
 | parameter | conditions | min | typ | max | limit | unit | from |
 |---|---|---|---|---|---|---|---|
-| gain error | 200 kHz, each code, less 6 dB x code | -0.195 | -0.062 to -0.018 | 0.009 | -0.5 to 0.5 | dB | transistors |
-| bandwidth | -3 dB, 30 dB | 3.49 | 3.60 | 5.05 | >= 2.5 | MHz | transistors |
-| receive high-pass corner | each code | 12.38 | 14.99 to 15.08 | 21.69 | 10 to 22 | kHz | transistors |
-| wake-up time | en to within 20 mV, 30 dB, 30 mV offset | 1.158 | 1.674 | 1.880 | <= 4 | us | transistors, rs_seq co-simulated |
-| wake-up time | as above, 0 dB | 0.754 | 0.754 | 1.030 | <= 4 | us | transistors, rs_seq co-simulated |
-| recovery from outputs at vdd | 0 dB, both stages forced high, released | 0.195 | 0.509 | 1.355 | <= 4 | us | transistors |
-| receive output offset | 30 dB, 30 mV input offset | -8.01 | -8.01 to 6.99 | 7.34 | -20 to 20 | mV | transistors, mismatch |
-| input offset range | 30 dB, output within 20 mV | +-94.9 | +-100.8 | +-104.3 | at least +-30 | mV | transistors |
-| gain with a tone after wake-up | 500 kHz from ready, 30 dB | -0.221 | -0.102 | -0.047 | -0.5 to 0.5 | dB | transistors, rs_seq co-simulated |
-| active current | receive, 30 dB, reference excluded | | 1.026 | | <= 1.5 (tt) | mA | transistors |
-| power-down current | 85 C, vdd, input pins and rs_seq | 0.099 | 0.138 | 0.278 | <= 2 | uA | transistors, rs_seq as kit cells |
-| phase margin, stage 1 | differential, 0 dB | 66.8 | 74.7 | 79.1 | >= 55 | deg | transistors |
-| phase margin, stage 1 CMFB | | 63.2 | 89.7 | 89.7 | >= 45 | deg | transistors |
-| phase margin, stage 2 | differential, 0 dB | 62.1 | 68.6 | 72.2 | >= 55 | deg | transistors |
-| phase margin, stage 2 CMFB | | 84.1 | 87.5 | 88.2 | >= 45 | deg | transistors |
-| phase margin, servo loop | acquisition, 0 and 30 dB | 74.6 | 77.3 to 82.5 | 83.3 | >= 45 | deg | transistors |
+| gain error | 200 kHz, each code, less 6 dB x code | -0.205 | -0.058 to -0.022 | 0.018 | -0.5 to 0.5 | dB | transistors |
+| bandwidth | -3 dB, 30 dB | 2.72 | 3.82 | 5.67 | >= 2.5 | MHz | transistors |
+| receive high-pass corner | each code | 10.47 | 14.47 to 14.67 | 21.09 | 10 to 22 | kHz | transistors |
+| wake-up time | en to within 20 mV, 30 dB, 30 mV offset | 1.746 | 2.121 | 2.735 | <= 4 | us | transistors, rs_seq co-simulated |
+| wake-up time | as above, 0 dB | 1.173 | 1.294 | 1.605 | <= 4 | us | transistors, rs_seq co-simulated |
+| recovery from outputs at vdd | 0 dB, both stages forced high, released | 0.186 | 0.480 | 1.152 | <= 4 | us | transistors |
+| receive output offset | 30 dB, 30 mV input offset | -5.75 | -5.75 to 5.78 | 6.33 | -20 to 20 | mV | transistors, mismatch |
+| input offset range | 30 dB, output within 20 mV | +-94.9 | +-99.6 | +-107.8 | at least +-30 | mV | transistors |
+| gain with a tone after wake-up | 500 kHz from ready, 30 dB | -0.234 | -0.092 | -0.018 | -0.5 to 0.5 | dB | transistors, rs_seq co-simulated |
+| active current | receive, 30 dB, reference excluded | | 1.002 | | <= 1.5 (tt) | mA | transistors |
+| power-down current | 85 C, vdd, input pins and rs_seq | 0.100 | 0.138 | 0.278 | <= 2 | uA | transistors, rs_seq as kit cells |
+| phase margin, stage 1 | differential, 0 dB | 60.7 | 67.6 | 74.4 | >= 55 | deg | transistors |
+| phase margin, stage 1 CMFB | | 83.9 | 100.5 | 102.6 | >= 45 | deg | transistors |
+| phase margin, stage 2 | differential, 0 dB | 61.1 | 66.7 | 71.2 | >= 55 | deg | transistors |
+| phase margin, stage 2 CMFB | | 83.3 | 87.4 | 90.1 | >= 45 | deg | transistors |
+| phase margin, servo loop | acquisition, 0 and 30 dB | 74.5 | 77.6 to 83.0 | 83.9 | >= 45 | deg | transistors |
 | phase margin, servo loop | receive, 0 and 30 dB | 89.5 | 89.5 to 89.9 | 89.9 | >= 45 | deg | transistors |
-| phase margin, integrator | differential, acquisition R | 62.4 | 69.2 to 74.1 | 75.3 | >= 45 | deg | transistors |
-| phase margin, integrator CMFB | | 89.5 | 90.9 to 100.6 | 104.9 | >= 45 | deg | transistors |
-| input noise | 1 MHz, 30 dB, estimated from .noise | 15.5 | 19.3 | 22.5 | <= 25 (stretch) | nV/rtHz | transistors |
-| HD3 | 0.8 Vpp differential output, 30 dB | -96.2 | -91.8 | -80.4 | <= -50 (stretch) | dBc | transistors |
-| model against transistors | wake-up time at 30 dB | -0.15 | 0.14 | 1.74 | -10 to 10 | % | model against transistors |
+| phase margin, integrator | differential, acquisition R | 62.2 | 69.0 to 73.9 | 78.1 | >= 45 | deg | transistors |
+| phase margin, integrator CMFB | | 89.6 | 91.0 to 100.9 | 105.3 | >= 45 | deg | transistors |
+| input noise | 1 MHz, 30 dB, estimated from .noise | 15.3 | 19.6 | 24.2 | <= 25 (stretch) | nV/rtHz | transistors |
+| HD3 | 0.8 Vpp differential output, 30 dB | -97.5 | -93.4 | -81.2 | <= -50 (stretch) | dBc | transistors |
+| model against transistors | wake-up time at 30 dB | -3.20 | -0.28 | -0.06 | -10 to 10 | % | model against transistors |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in a transient. The wake-up at 0 dB and the recovery with the outputs at
 vdd are the project's own rows, and so is the input offset range, which is at least the
 30 mV that every bench applies.
 
-The sequencer's own figures come from the same run.
+The sequencer's own figures come from the same run, and are unchanged since the sign-off run of
+1af2161.
 
 | parameter | value | limit | from |
 |---|---|---|---|
@@ -280,8 +282,8 @@ schematics, and rs_seq is placed and routed by the flow as a block of its own.
   wake. Each OTA's output common mode swings from rail to rail while its bias comes up, the
   integrator follows stage 2 with both its outputs near ground, and its capacitors keep a
   common-mode charge that holds OTA3's tail near zero Vsd (the wake bench prints a least tail
-  Vsd of 2.4 mV at ss_cold, 533 mV at tt). The wake at ss_cold still settles in 1.88 us,
-  2.1 us inside the limit.
+  Vsd of 22 mV at ss_cold, 457 mV at tt). The wake at ss_cold still settles in 2.44 us,
+  1.56 us inside the limit.
 - A signal present at the end of acquisition is frozen into the integrator (see Operation).
 - The I/Q pair (reckon_servo_iq) and its matching figures are not yet in this datasheet. The
   README gives them, and doc/records.md the runs behind them.
