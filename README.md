@@ -58,42 +58,50 @@ review of the plan and doc/failures.md the failures met while building it.
 
 ## Results
 
-The last whole sign-off, `signoff run signoff/reckon_servo.toml` on 2026-12-21 at commit
-1af2161, ended SIGNOFF PASS: every row of the specification and every row of the project's
-own is met at every corner, and the three planted faults are caught. Stage 1 is simulated
-from its extracted layout (Magic, wiring capacitance) in every bench, and rs_bias, rs_stage2
-and rs_servo from their schematics, with junction areas and the estimated wire loads of
-spice/reckon_servo.spice. The corners are tt, ss_cold and ff_hot of the specification and
-ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C), a crossing of the ranges kept as a corner
-because both stages first missed their margin there (doc/crossings.md). doc/datasheet.md
-gives every figure of that run with its minimum, typical and maximum. The thinnest are these:
+The last whole sign-off of the channel, `signoff run signoff/reckon_servo.toml` inside `.ci/run`
+on a clean clone at commit 0f4023d (2026-12-21), ended SIGNOFF PASS: every row of the
+specification and every row of the project's own is met at every corner, and the three
+planted faults are caught. Stage 1 is simulated from its extracted layout (Magic, wiring
+capacitance) in every bench, and rs_bias, rs_stage2 and rs_servo from their schematics, with
+junction areas and the estimated wire loads of spice/reckon_servo.spice. The corners are tt,
+ss_cold and ff_hot of the specification, and two crossings of the ranges kept as corners:
+ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C), where both stages first missed their margin,
+and ff_hot_highrc (ff, 1.98 V, 85 C, high R and C), which holds the low end of the receive
+corner and of the bandwidth (doc/crossings.md). doc/datasheet.md gives every figure of that
+run with its minimum, typical and maximum. The thinnest are these:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| gain | -0.5 to 0.5 dB | -0.195 dB | ff_hot |
-| bandwidth | >= 2.5 MHz | 3.49 MHz | ss_cold |
-| hp_corner | 10 to 22 kHz | 21.69 kHz | ss_cold_lowrc |
-| wake | <= 4 us | 1.88 us | ss_cold |
-| offset | -20 to 20 mV | -8.01 mV | tt |
-| i_active | <= 1.5 mA (tt) | 1.026 mA | tt |
-| i_powerdown | <= 2 uA (85 C) | 0.278 uA | ff_hot |
-| pm_stage2 | >= 55 deg | 62.1 deg | ss_cold_lowrc |
-| pm_integrator | >= 45 deg | 62.4 deg | ss_cold_lowrc |
-| function | -0.5 to 0.5 dB | -0.221 dB | ff_hot |
-| model_wake | -10 to 10 % | 1.74 % | ss_cold_lowrc |
+| gain | -0.5 to 0.5 dB | -0.205 dB | ff_hot |
+| bandwidth | >= 2.5 MHz | 2.72 MHz | ff_hot_highrc |
+| hp_corner | 10 to 22 kHz | 10.47 and 21.09 kHz | ff_hot_highrc, ss_cold_lowrc |
+| wake | <= 4 us | 2.74 us | ff_hot_highrc |
+| offset | -20 to 20 mV | 6.33 mV | ff_hot |
+| i_active | <= 1.5 mA (tt) | 1.002 mA | tt |
+| i_powerdown | <= 2 uA (85 C) | 0.278 uA | ff_hot_highrc |
+| pm_stage1 | >= 55 deg | 60.7 deg | ss_cold_lowrc |
+| pm_stage2 | >= 55 deg | 61.1 deg | ss_cold_lowrc |
+| pm_integrator | >= 45 deg | 62.2 deg | ss_cold_lowrc |
+| function | -0.5 to 0.5 dB | -0.234 dB | ff_hot |
+| model_wake | -10 to 10 % | -3.20 % | ss_cold_lowrc |
 | seq_bench | 0 failures | 0 of 39794 checks | Icarus |
 | seq_reset | 0 unknown outputs | 0 | Icarus |
 | flow_hold_fast | >= 0 ns | 0.140 ns | routed, ff_n40C_1v95 |
-| noise (stretch) | <= 25 nV/rtHz | 22.5 nV/rtHz | ff_hot |
+| noise (stretch) | <= 25 nV/rtHz | 24.2 nV/rtHz | ff_hot_highrc |
+
+The wake is slower than before the resize for matching (1.16 to 1.88 us at four corners),
+because the larger mirror gates of rs_bias and stage 1 take longer to charge from the 10 uA
+reference. The pair's rows are in the section on the I/Q pair below.
 
 The power-down figure is the whole macro with rs_seq beside it as the kit's standard cells at
 transistor level, clock running and en low, at 85 C. The kit's cell netlists leak far less in
 ngspice than the kit's Liberty says, so the datasheet also gives the Liberty's figure for the
 routed logic (1.49 uA at ff_100C_1v95), which still meets the row.
 
-rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS the
-same day: zero DRC errors, an LVS match in netgen, the extraction, and stage1_gain on the
-extracted cell at the three corners (-0.21 dB worst), with the planted layout fault caught.
+rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS in the
+same run: zero DRC errors, an LVS match in netgen, the extraction, and stage1_gain on the
+extracted cell at the three corners (-0.224 dB worst), with the planted layout fault caught.
+The redrawn cell is 226 x 298 um.
 
 ![rs_stage1 layout](doc/img/rs_stage1_layout.png)
 
@@ -166,19 +174,23 @@ signoff on this design. doc/records.md keeps the pair's runs, those before the r
 
 ## Run times
 
-Each simulation is one thread. In the sign-off run above, on 8 cores with the other runs
-beside it, each wake took 265 to 313 s and each wake0 245 to 267 s (each then simulated a
-second channel for its final value), each func 100 to 116 s, each model bench 143 to 204 s
-(its block runs, the model in Icarus and one transistor wake), the flow 118 s, each pd run
-65 to 150 s and each range search 47 to 152 s, from the run folders' file times. The whole
-sign-off took 14 min 51 s, and the rs_stage1 sign-off about 30 s. Run by itself at tt with
-`-j 1`, beside other work on the machine, the model bench took 2 min 27 s. The wake benches
-have since taken their final value from an operating point of their own and simulate one
-channel (doc/records.md): beside other runs on the machine (2026-12-21), wake took 115 s at
-tt and 201 s at ss_cold and wake0 157 s and 193 s, where the old wake deck took 297 s at tt
-beside the same runs. The layout build takes about 10 s and the synthesis of rs_seq a few
-seconds. The whole of `.ci/run` on a clean clone (at 26c549c, empty HOME) took 18 min 11 s
-on 8 cores, with both configurations ending SIGNOFF PASS and 80 tests passed.
+Each simulation is one thread. In the sign-off run of the results above (8 cores, the run
+folders' file times, with three other simulations beside it for part of the run), each model
+bench took 378 to 512 s, each func 327 to 353 s, each wake 217 to 235 s, each wake0 164 to
+186 s, each pd run 165 to 203 s, each loop_servo 142 to 475 s, each range search 59 to 217 s
+and each offset sample 6 to 35 s, and the AC benches 9 to 107 s. The wake benches take their
+final value from an operating point of their own and simulate one channel: at tt a wake took
+115 s against the 297 s of the old deck, which carried a second channel for its final value
+(doc/records.md). The layout build takes about 10 s and the synthesis of rs_seq a few seconds.
+
+The whole of `.ci/run` on a clean clone at 0f4023d (empty HOME, 2026-12-21) took 31 min 21 s on
+8 cores and 174.7 CPU-minutes (user plus system, as `time` printed them), with both
+configurations ending SIGNOFF PASS and 94 tests passed. That is over the 150 CPU-minutes that
+CI may take on a machine with two cores; signoff/pending keeps it as an open item (ci_cpu).
+The five corners and the model bench's longer start-up run added most of it since the last
+landing. The pair's iq_match takes about 87 s of CPU a sample (43 CPU-minutes for 30 samples
+at tt), and its wake 2 to 5 minutes a run, which is why the pair's configuration runs
+outside CI.
 
 ## Running it
 

@@ -236,11 +236,11 @@ whole clock periods after the reset has been released, so it does not depend on 
 ## Layout
 
 Stage 1 with its resistor arrays is drawn in Magic by one script (layout/rs_stage1.tcl) from
-the kit's device generators. It is 242 x 299 um (`make layout` at commit 0eb2195), DRC-clean,
+the kit's device generators. It is 226 x 298 um (`make layout` at commit 0f4023d), DRC-clean,
 LVS-matched in netgen and extracted for every bench. Its own sign-off
-(`signoff run signoff/rs_stage1.toml` at 0eb2195, 2026-12-21) ended SIGNOFF PASS, with the
-extracted stage's gain within 0.22 dB at each code (worst -0.218 dB at 18 dB, ff_hot) and the
-planted Rin1 fault caught by LVS.
+(`signoff run signoff/rs_stage1.toml` in the `.ci/run` of 0f4023d, 2026-12-21) ended SIGNOFF
+PASS, with the extracted stage's gain within 0.23 dB at each code (worst -0.224 dB at 18 dB,
+ff_hot) and the planted Rin1 fault caught by LVS.
 
 The input pair is an ABBA/BAAB common-centroid quad with dummies in one n-well. Rin1 and Rf1
 are sized for I/Q gain matching and share one row of 2.85 um poly bars near 42 um long, each
