@@ -221,4 +221,5 @@ stage 1 (DRC, LVS, extraction) and its own gain row. Its last line is the verdic
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending with its reason; CI prints that list. `.ci/run` installs what the project
 uses, builds everything, runs `signoff run` on each configuration in signoff/, prints
-signoff/pending and then runs `make test`.
+signoff/pending and then runs `make test`. The pair's configuration, iq/reckon_servo_iq.toml,
+is signed off the same way by `make iq`, outside CI until its matching bench fits CI's time.
