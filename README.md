@@ -185,7 +185,9 @@ final value from an operating point of their own and simulate one channel: at tt
 
 The whole of `.ci/run` on a clean clone at 0f4023d (empty HOME, 2026-12-21) took 31 min 21 s on
 8 cores and 174.7 CPU-minutes (user plus system, as `time` printed them), with both
-configurations ending SIGNOFF PASS and 94 tests passed. That is over the 150 CPU-minutes that
+configurations ending SIGNOFF PASS and 94 tests passed. Run again at bd8044e, which changed
+only documents and signoff/pending, with nothing else on the machine, it took 27 min 52 s and
+176.9 CPU-minutes, with the same verdicts. That is over the 150 CPU-minutes that
 CI may take on a machine with two cores; signoff/pending keeps it as an open item (ci_cpu).
 The five corners and the model bench's longer start-up run added most of it since the last
 landing. The pair's iq_match takes about 87 s of CPU a sample (43 CPU-minutes for 30 samples
