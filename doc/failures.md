@@ -364,7 +364,7 @@ diode beside the upper half, because the input strip had no room for a device th
 ## Bandwidth at ff_hot_highrc under its aim
 
 The larger Rin1 and Rf1 arrays left the 30 dB bandwidth at 2.66 MHz at ff_hot_highrc on the
-schematic, against an aim of 2.75 MHz. The lead capacitors across Rf1 were at 17 x 17 um; at
+schematic, against an aim of 2.75 MHz. The phase-lead capacitors across Rf1 were at 17 x 17 um; at
 13 x 13 the bandwidth was 2.90 MHz but pm_stage1 fell to 64.8 degrees at ss_cold_lowrc. They
 are now 14 x 14 um: 2.78 MHz at ff_hot_highrc and 61.4 degrees at ss_cold_lowrc, both with
 stage 1 extracted.
