@@ -1,5 +1,6 @@
 # reckon-servo build: netlists from the xschem schematics, the sequencer compiled for
-# ngspice's d_cosim and mapped onto the kit's cells, stage 1's layout, and the project's own tests.
+# ngspice's d_cosim and mapped onto the kit's cells, stage 1's layout and its extraction with
+# parallel fingers merged, and the project's own tests.
 
 CELLS     := rs_bias rs_stage1 rs_stage2 rs_servo
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -17,9 +18,10 @@ MODEL_CORNER_LIST := tt,ss_cold,ff_hot
 MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/spec/model/%/model_params.txt)
 
 .DELETE_ON_ERROR:
-.PHONY: all netlists seq cells layout layout-png plots test signoff crossings iq iq-corners flow clean seq-tb seq-reset model bursts sweeps
+.PRECIOUS: build/extracted/%.spice
+.PHONY: all netlists seq cells layout merged merge-compare cpu-tally layout-png plots test signoff crossings iq iq-corners flow clean seq-tb seq-reset model bursts sweeps
 
-all: netlists seq cells layout
+all: netlists seq cells layout merged
 
 netlists: $(NETLISTS)
 seq: build/rs_seq.vvp
@@ -68,18 +70,47 @@ crossings: all
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4 \
 	  --out build/crossings | tee build/crossings.log
 
-# The I/Q pair's sign-off, outside CI for now (signoff/pending says why), and its matching
-# bench at the two corners that its rows leave out; doc/records.md keeps what they print
+# The I/Q pair's sign-off alone (CI runs it with the others), and its matching and transient
+# benches at the two corners that its rows leave out; doc/records.md keeps what they print
 iq: all
-	signoff run iq/reckon_servo_iq.toml
+	signoff run signoff/reckon_servo_iq.toml
 
 iq-corners: all
 	@mkdir -p build
-	signoff sim iq/reckon_servo_iq.toml iq_match --corner ss_cold,ff_hot -j 2 \
+	signoff sim signoff/reckon_servo_iq.toml iq_match iq_wake iq_pd --corner ss_cold,ff_hot -j 2 \
 	  --out build/iq_corners | tee build/iq_corners.log
 
 clean:
 	rm -rf build
+
+# The CPU that each part of .ci/run takes, measured outside CI on the machine that runs it:
+# the build from clean, each bench of each models configuration at the corners and samples of
+# its rows (signoff sim, one core a bench, four benches at a time), their planted faults, the
+# analog configuration whole, and the tests. Each line of build/tally/tally.txt gives user and
+# system seconds and, for a bench, its number of runs; the README's tally adds them up.
+TALLY := build/tally
+TALLY_CONFIGS := signoff/reckon_servo.toml signoff/reckon_servo_iq.toml
+
+cpu-tally:
+	rm -rf $(TALLY) && mkdir -p $(TALLY)
+	/usr/bin/time -f "build - %U %S" -o $(TALLY)/build.cpu $(MAKE) -B all > $(TALLY)/build.log 2>&1
+	for config in $(TALLY_CONFIGS); do \
+	  for bench in $$(sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' $$config); do \
+	    echo $$config $$bench; \
+	  done; \
+	done | xargs -P 4 -L 1 sh -c 'name=$$(basename $$0 .toml); \
+	  /usr/bin/time -f "$$name $$1 %U %S" -o $(TALLY)/$$name.$$1.cpu \
+	    signoff sim $$0 $$1 -j 1 --out $(TALLY)/$$name/$$1 > $(TALLY)/$$name.$$1.log 2>&1 || exit 255; \
+	  echo "runs $$(find $(TALLY)/$$name/$$1 -name run.log | wc -l)" >> $(TALLY)/$$name.$$1.cpu'
+	for config in $(TALLY_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  /usr/bin/time -f "$$name faults %U %S" -o $(TALLY)/$$name.faults.cpu \
+	    signoff run $$config --only faults > $(TALLY)/$$name.faults.log 2>&1 || exit 1; \
+	done
+	/usr/bin/time -f "rs_stage1 whole %U %S" -o $(TALLY)/rs_stage1.cpu \
+	  signoff run signoff/rs_stage1.toml > $(TALLY)/rs_stage1.log 2>&1
+	/usr/bin/time -f "tests - %U %S" -o $(TALLY)/tests.cpu $(MAKE) test > $(TALLY)/tests.log 2>&1
+	for file in $(TALLY)/*.cpu; do paste -s -d ' ' $$file; done | tee $(TALLY)/tally.txt
 
 # rs_stage1, drawn by one Magic script
 
@@ -89,6 +120,38 @@ build/layout/rs_stage1.mag build/layout/rs_stage1.gds: layout/rs_stage1.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
 	@test -s build/layout/rs_stage1.gds || { grep -i error build/layout.log; exit 1; }
+
+# Every bench simulates a drawn leaf from this netlist (the configurations' extracted key):
+# signoff's own extraction, matched against the schematic, with each group of parallel
+# fingers as one device. The leaf's configuration names the merged file through its merged
+# variable, which the extraction itself must not require.
+merged: build/merged/rs_stage1.spice
+
+build/extracted/%.spice: build/layout/%.mag build/netlist/%.spice
+	signoff extract -D merged= --out build/extract/$* signoff/$*.toml $* > build/extract_$*.log 2>&1 \
+	  || { tail build/extract_$*.log; exit 1; }
+	@test -s $@ || { echo "no extraction of $*"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_fingers.tcl
+	@mkdir -p build/merged
+	tclsh layout/merge_fingers.tcl $< $@
+
+# The record of stage 1 merged against Magic's extraction as it is, outside CI: operating
+# points at three corners, loops, bandwidth and noise at the two crossings, the offset's
+# 30 samples at tt. doc/records.md keeps what the two runs print.
+COMPARE_BENCHES := op_points loop_s1 loop_s2 bw noise
+
+merge-compare: all
+	@mkdir -p build
+	for netlist in merged unmerged; do \
+	  define=; [ $$netlist = merged ] || define="-D merged="; \
+	  signoff sim $$define compare/merge.toml op_points --corner tt -j 2 \
+	    --out build/compare/$$netlist/tt || exit 1; \
+	  signoff sim $$define compare/merge.toml $(COMPARE_BENCHES) --corner ss_cold_lowrc,ff_hot_highrc \
+	    -j 2 --out build/compare/$$netlist/crossings || exit 1; \
+	  signoff sim $$define compare/merge.toml offset --corner tt -j 2 \
+	    --out build/compare/$$netlist/offset || exit 1; \
+	done > build/merge_compare.log 2>&1; status=$$?; cat build/merge_compare.log; exit $$status
 
 layout-png: build/layout/rs_stage1.gds
 	$(PYTHON_EXE) layout/rs_stage1_png.py doc/img/rs_stage1_layout.png
@@ -131,7 +194,7 @@ flow:
 
 model: $(MODEL_PARAMS)
 
-$(MODEL_PARAMS) &: $(NETLISTS) build/layout/rs_stage1.mag model/blocks.spice model/model_bench.tcl \
+$(MODEL_PARAMS) &: $(NETLISTS) build/merged/rs_stage1.spice model/blocks.spice model/model_bench.tcl \
   model/deck.tcl model/measure.tcl
 	@mkdir -p build
 	@rm -f $(MODEL_PARAMS)

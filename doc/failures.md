@@ -494,3 +494,18 @@ miss: at code 0 it reads -0.118 dB and -3.02 %, and its error falls as stage 1's
 with stage 1's noise gain points at stage 1's input side or its loop at the cold, slow corner
 rather than at the resistors, whose share is the same at every code. Not yet traced; the rows
 stand in signoff/pending.
+
+## Merged fingers that moved the corners' operating point
+
+The first merge wrote each group of parallel fingers as one wide device, W and nf summed, so
+that the kit would still bin by the finger's width and draw its mismatch over the whole area.
+At tt the channel's operating point stayed the same to six digits, but at ss_cold_lowrc
+stage 1's output moved by 1.37 mV and at ff_hot_highrc by 1.74 mV, with stage 2's summing
+nodes 1.35 mV off (op_points, merged against Magic's extraction, 2026-12-21). The kit's
+corner shift of Vth carries a narrow-width factor, (0.028 x 7 / w + 0.972), in the
+instance's own w, so a 10 um finger that became part of an 800 um device lost about 2 % of
+its corner shift, and a 1.79 um switch finger about 10 %. The merge now keeps the finger's
+w and writes N fingers as m = N copies with the kit's mult = N. ngspice gives the copies one
+mismatch draw, and the kit divides it by sqrt(l w mult), so its spread is that of the whole
+area, as averaged fingers give. Every operating-point value then agreed to six digits at all
+three corners (doc/records.md).

@@ -77,6 +77,46 @@ t_ready_us (3.637) and tail3_vsd_min_mv (533.22 at 30 dB) are unchanged. At ss_c
 bench reads 1.88023 us at 30 dB and 1.02999 us at 0 dB (201 s and 193 s, both benches side
 by side), as the sign-off run of 1af2161 did.
 
+## Stage 1 with its parallel fingers merged
+
+Every bench simulates stage 1 from `make merged`: signoff's extraction of the drawn cell with
+each group of parallel fingers written once by layout/merge_fingers.tcl, as m copies of the
+finger with the kit's mult set to the same count (doc/failures.md has why not one wide
+device). The 536 MOS fingers become 56 instances, and with the 222 resistor segments and 11
+MIMs stage 1 has 289 kit instances where it had 769. `make merge-compare` runs
+compare/merge.toml (the channel's configuration with a bench, op_points, that prints the
+operating point) once on that netlist and once with `-D merged=`, which simulates Magic's
+extraction as it is. Both ran on 2026-12-21 on the working tree of this record's commit,
+rs_bias, rs_stage2 and rs_servo from their schematics:
+
+| figure | corners | merged against unmerged |
+|---|---|---|
+| operating point at codes 0 and 5: outputs, both stages' outputs and summing nodes, the servo's outputs and summing nodes, vcm, the three tails (32 values) | tt, ss_cold_lowrc, ff_hot_highrc | every value the same to the six digits printed |
+| loop_s1 and loop_s2: a0_db, pm_dm_deg, pm_cm_deg, tail_vsd_mv | ss_cold_lowrc, ff_hot_highrc | the same to six digits (pm_stage1 60.6707 deg, pm_stage1_cm 83.8902 deg at ss_cold_lowrc) |
+| bw_mhz | ss_cold_lowrc, ff_hot_highrc | 5.67443 and 2.71805 MHz in both |
+| en_nv | ss_cold_lowrc, ff_hot_highrc | 15.2569 and 24.1947 nV/rtHz in both |
+| vos_mv, 30 fixed-seed samples | tt | mean 0.26 mV, sigma 1.77 mV merged; mean 0.02 mV, sigma 1.92 mV unmerged |
+
+The two offset sets draw different numbers, because the merged netlist has fewer instances
+to draw for, so they agree only within their sampling error: about 0.34 mV on the mean and
+13 % on sigma for 30 samples. Their mean plus three sigma is 5.56 and 5.78 mV.
+
+The pair's cost was read from ngspice's own accounting (`rusage everything` appended to the
+run.sp that `signoff sim signoff/reckon_servo_iq.toml iq_symmetry --corner tt` wrote, six AC
+points of the pair, run again alone by ngspice, once with MC_MM_SWITCH set to 1 as a mismatch
+sample has it):
+
+| pair, one run at tt | expansion | analysis | whole run | iterations |
+|---|---|---|---|---|
+| merged, no mismatch | 1.29 s | 4.36 s | 6.1 s | 2,027 |
+| merged, mismatch | 1.27 s | 7.01 s | 8.8 s | 3,345 |
+| unmerged, no mismatch | 4.66 s | 27.4 s | 32.8 s | 2,846 |
+| unmerged, mismatch | 5.31 s | 73.3 s | 79.2 s | 8,330 |
+
+Most of the saving is in what ngspice counts as analysis time: each kit instance's model
+parameters are worked out while the circuit is set up, and that setup falls with the
+instance count.
+
 ## Long records
 
 `make bursts` and `make sweeps` run the model under rs_seq (model/rs_model_records.sv) with
