@@ -36,10 +36,31 @@ proc deck::flatten {file} {
     return $result
 }
 
+# ngspice lowercases a d_cosim model's sim_args, so a path through a checkout with capitals
+# never reaches Icarus, which then leaves the bridges without ports and can hang the run. Each
+# file named there is copied into the current folder and named alone.
+proc deck::cosim_files {text} {
+    foreach {match path} [regexp -all -inline {sim_args=\["([^"]+)"\]} $text] {
+        set name [file tail $path]
+        if {![file isfile $path]} {
+            error "$path, named by a d_cosim model, is missing"
+        }
+        if {$name ne [string tolower $name]} {
+            error "$path: ngspice would lowercase the name $name"
+        }
+        if {[file normalize $name] ne [file normalize $path]} {
+            file copy -force $path $name
+        }
+        set text [string map [list $match "sim_args=\[\"$name\"\]"] $text]
+    }
+    return $text
+}
+
 # NAME.sp in the current folder: the title, signoff's header and netlist, the parameters as
-# .param lines and the body flattened
+# .param lines and the body flattened, with its co-simulated files beside it
 proc deck::write {name title parameters body} {
     global env
+    set text [cosim_files [flatten $body]]
     set channel [open $name.sp w]
     puts $channel $title
     puts $channel ".include $env(SIGNOFF_HEADER)"
@@ -47,7 +68,7 @@ proc deck::write {name title parameters body} {
     foreach {parameter value} $parameters {
         puts $channel ".param $parameter=$value"
     }
-    puts -nonewline $channel [flatten $body]
+    puts -nonewline $channel $text
     puts $channel ".end"
     close $channel
 }
@@ -61,13 +82,16 @@ proc deck::run {name} {
     return [measure::figures $name.log]
 }
 
-# an ngspice log in which a line reports an error, an aborted run or a step too small
+# an ngspice log in which a line reports an error, an aborted run, a step too small or a
+# co-simulator that never started
 proc deck::check_log {file} {
     set channel [open $file r]
     set log [read $channel]
     close $channel
+    set failures {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small}
+    append failures {|unable to open input file|mismatched xspice/co-simulator}
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small} $line]} {
+        if {[regexp -nocase $failures $line]} {
             error "ngspice [file rootname [file tail $file]]: $line"
         }
     }

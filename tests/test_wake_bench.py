@@ -149,6 +149,10 @@ def test_ready_that_never_rises_fails(tmp_path):
         (run / "wake.log").read_text() + "Error: no such vector xdut.xcore.xsv.tail\n"),
     lambda run: (run / "wake.log").write_text(
         (run / "wake.log").read_text() + "doAnalyses: TRAN:  Timestep too small\n"),
+    lambda run: (run / "wake.log").write_text("/tmp/checkout/build/rs_seq.vvp: "
+        "Unable to open input file.\n" + (run / "wake.log").read_text()),
+    lambda run: (run / "wake.log").write_text((run / "wake.log").read_text() + "Instance: aseq   "
+        "Message: Warning: mismatched XSPICE/co-simulator input counts: 14/0.\n"),
     lambda run: (run / "wake.dat").write_text(
         (run / "wake.dat").read_text().replace("e-09 ", "e-09 x", 1)),
 ])

@@ -1,0 +1,2 @@
+* the bridges' supply
+.param vdd=1.8

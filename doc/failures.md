@@ -509,3 +509,16 @@ w and writes N fingers as m = N copies with the kit's mult = N. ngspice gives th
 mismatch draw, and the kit divides it by sqrt(l w mult), so its spread is that of the whole
 area, as averaged fingers give. Every operating-point value then agreed to six digits at all
 three corners (doc/records.md).
+
+## The sequencer missing from a checkout with capitals
+
+From a clone at /tmp/CheckOut/Reckon the command benches that co-simulate rs_seq (wake, wake0,
+iq_wake and model) lost it again. ngspice lowercases a d_cosim model's sim_args, so the path
+that model/deck.tcl spelled out there named no file. Icarus printed "Unable to open input
+file" and the bridges saw no ports ("mismatched XSPICE/co-simulator input counts: 14/0"). In a
+short deck of the sequencer alone, ngspice then stalled after its initial transient solution
+instead of exiting. The deck writer now copies each file that a d_cosim model names into the
+run's folder and names it there alone (sim_args=["rs_seq.vvp"]), and stops with an error when
+the file is missing. A log with either message fails the bench as well. From such a clone
+wake0 reads 1.29 us at tt (signoff sim, 2026-12-21), and tests/test_checkout_path.py wakes the
+sequencer through the deck writer from a checkout with capitals.
