@@ -522,3 +522,28 @@ run's folder and names it there alone (sim_args=["rs_seq.vvp"]), and stops with 
 the file is missing. A log with either message fails the bench as well. From such a clone
 wake0 reads 1.29 us at tt (signoff sim, 2026-12-21), and tests/test_checkout_path.py wakes the
 sequencer through the deck writer from a checkout with capitals.
+
+## The range search as a dc sweep, again
+
+A `dc` sweep of vsig over the bisection's own 1.17 mV grid was tried once more, to carry each
+point to the next in a few Newton iterations, and it failed as the first range bench did
+(above, "A DC sweep of the input offset that never finished"). After the first point's gmin
+stepping, Newton did not converge from one point to the next and ngspice fell back to gmin
+stepping at every point, even for a step of 1 nV, with itl2 raised to 400, with Sparse or
+KLU, with bypass off and with gshunt at 1e-12. From a point converged through node sets,
+1 nV steps did converge in 7 iterations each, but 1.17 mV steps with KLU still fell back at
+296 of 512 points (218 s at tt). The cause is not traced, and the pivot order that ngspice
+keeps from the first gmin step is the suspect. The bisection stays.
+
+## Node sets from the first operating point
+
+Every later operating point of gain, hp, range and iq_match can start from the first one's
+solution only through a second deck, because ngspice 45 sets node sets only when it reads a
+deck. Written by `wrnodev` into such a deck, the seeded points converged in about 20
+iterations in place of 300 to 600, but no bench got faster (doc/records.md, 2026-12-21). The
+pair took 7.7 s in two decks against 5.9 s in one. ngspice clamps a set node by clearing its
+row against every node of the matrix, once per node and iteration, so gain's 118 seeded
+iterations with 589 nodes set spent 0.63 s loading the matrix, where a load takes about
+0.4 ms, and the second deck loads and expands the whole circuit again. With the merged
+stage 1 that reload costs about as much as the gmin stepping it replaces. The benches stay
+plain decks with `.option klu noopiter`.

@@ -274,3 +274,56 @@ tail probes read stage 1's tail at a sigma of 0.9 % at tt (mean 124.7 uA).
 39 s) gave iq_wake 2.124 us for both channels with 1.70 mV of droop across the pads, iq_active
 2.004 mA, iq_powerdown 0.142 uA at 85 C, and crosstalk from I to Q of -198.3 dBc with the
 nominal package and -186.2 dBc with its bond wires four times as long.
+
+## Operating points seeded from the first
+
+The benches that solve several operating points of one circuit (gain, hp, range, iq_match)
+make every one of them by gmin stepping from scratch. In ngspice 45 a later point cannot
+start from an earlier one within a plain deck. Every `op` and `ac` begins again from the
+devices' initial junction voltages, `noopac` acts only on linear circuits, a `.nodeset` is
+read with the deck and no command sets one afterwards, and `reset` reloads the deck as it was
+read. A seed therefore takes a second deck that carries the first point's solution
+(`wrnodev`) as `.nodeset` lines, here every node inside the channel down to the leaves' own
+nets (319 for the channel, 638 for the pair). We tried that at tt on the merged stage 1, on
+copies of the run decks that `signoff sim` wrote, run by ngspice alone:
+
+| bench, tt | one deck, as before | first deck (op) | second deck (seeded) |
+|---|---|---|---|
+| gain | 2,684 iterations, 2.72 s | 334 iterations, 0.97 s | 118 iterations, 1.64 s |
+| range | 9,002 iterations, 8.57 s | 358 iterations, 1.31 s | 1,338 iterations, 3.58 s |
+| iq_match, no mismatch | 2,027 iterations, 5.88 s | 340 iterations, 2.30 s | 118 iterations, 5.38 s |
+| iq_match, sample 1 | 3,345 iterations, 10.15 s | 603 iterations, 3.07 s | 1,367 iterations, 6.74 s |
+
+Times are ngspice's total elapsed time on a machine shared with other runs, where the same
+deck varies by about a third from run to run. Most seeded points converge in about 20
+iterations (two of range's 16 and two of the mismatch sample's six fell back to gmin
+stepping), and every figure stays within 7e-5 of its unseeded value in its own unit. The
+second deck's loading and expansion and the cost of the node sets themselves take back what
+the iterations save, so no bench was changed to a pair of decks (doc/failures.md).
+
+What the decks do instead is skip the first plain Newton attempt, which never converges on
+the channel, and factor with KLU (`.option klu noopiter`, as iq_match already had). gain,
+hp, range and offset were run old and new side by side on 2026-12-21 with `signoff sim` on a
+copy of signoff/reckon_servo.toml whose benches were the old and new decks with
+`rusage everything` added, stage 1 from build/merged/rs_stage1.spice ("extracted by the
+project" in each run's cells.spice) and the other leaves from their schematics. The run
+folders were /tmp/opseed/runs/cmp/BENCH_old_CORNER and BENCH_new_CORNER. Offset's figures
+are sums over its 30 mismatch samples:
+
+| bench | corner | iterations | analysis | expansion | elapsed |
+|---|---|---|---|---|---|
+| gain | tt | 2,684 to 2,052 | 2.30 to 1.48 s | 0.61 and 0.64 s | 3.45 to 2.68 s |
+| gain | ss_cold_lowrc | 3,816 to 3,260 | 3.19 to 2.26 s | 0.62 and 0.61 s | 4.42 to 3.44 s |
+| hp | tt | 2,684 to 2,052 | 3.06 to 2.07 s | 0.64 and 0.58 s | 4.28 to 3.07 s |
+| hp | ss_cold_lowrc | 3,816 to 3,260 | 3.74 to 2.84 s | 0.62 and 0.55 s | 4.94 to 3.92 s |
+| range | tt | 9,002 to 7,424 | 7.41 to 5.42 s | 0.60 and 0.64 s | 8.57 to 6.65 s |
+| range | ss_cold_lowrc | 12,047 to 10,519 | 9.14 to 6.83 s | 0.64 and 0.61 s | 10.34 to 7.97 s |
+| offset | tt | 20,499 to 17,723 | 15.10 to 11.16 s | 16.71 and 17.28 s | 46.30 to 43.19 s |
+| offset | ss_cold_lowrc | 30,291 to 26,242 | 22.38 to 16.27 s | 17.71 and 17.52 s | 54.84 to 48.22 s |
+
+Every figure printed the same to its last digit (err_db, fc_khz, range_pos_mv and
+range_neg_mv, and vos_mv in each of the 60 samples but one, which moved by 1e-6 mV). Every
+point still goes through gmin stepping, and none fell back to source stepping or a transient
+operating point. Offset makes one operating point a run, so a seed from the same run has
+nothing to start. Its saving is the skipped attempt alone, and most of its time is the
+circuit's loading and expansion, once for each sample.
