@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by readers who had only the
 specification and the plan and who worked concrete cases through it at the worst corner.
 A second reading of the plan found one more case (row 11), a second review, after the
-first circuit, found rows 12 to 19, and a third, of the plan for the I/Q pair and the drawn
-leaves, found rows 20 to 24. Every fault below was fixed in
-the plan or in the circuit; none was waived, and no limit was eased. The last column names
+first circuit, found rows 12 to 19, a third, of the plan for the I/Q pair and the drawn
+leaves, found rows 20 to 24, and a fourth, of the built pair and its run times, found rows
+25 to 32. Every fault below was fixed in the plan or in the circuit, or is planned for a
+named later step of the plan's order of work; none was waived, and no limit was eased. The last column names
 the bench or run that shows the fix, and doc/failures.md records what the simulations found
 afterwards. The device figures in row 1 come from one-device DC runs of the kit's pfet_01v8
 at ss, -40 C made for the review; the other figures in the failing cases are the reviewers'
@@ -229,3 +230,90 @@ hand calculations, not simulations kept in the project.
        channels (bond wires with decoupling), and the pair's wake has offsets of opposite
        sign on I and Q.
      - iq_wake; the crosstalk figure, printed at two package impedances.
+   * - 25
+     - An iq_match sample took 73 to 94 s, and ngspice's own accounting put most of it in
+       building the circuit, not in solving it: the kit makes every MOS a subcircuit with
+       its own model bins, and the extracted stage 1 has 536 MOS fingers, each a device of
+       its own (769 kit instances a channel).
+     - critical
+     - Every bench simulates stage 1 from its extraction with each group of parallel
+       fingers written once, as m copies of the finger with the kit's mult (make merged,
+       layout/merge_fingers.tcl), through the configurations' extracted key: 56 MOS
+       instances where there were 536. One run of the pair at tt with mismatch fell from
+       79 s to 9 s.
+     - tests/test_merge_fingers.py; the records of merged against unmerged (make
+       merge-compare); the README's CPU tally and CI's time.
+   * - 26
+     - At ss_cold_lowrc the common-mode loops hold their outputs only to 15 to 26 mV sigma
+       over mismatch (stage 1's output 602 mV mean, 528 to 658 mV over 60 channels), and
+       the pair's one outlier at codes 0 and 1 is a sample whose stage 1 sits at 632 mV in I
+       and 528 mV in Q.
+     - serious
+     - The common-mode step of the plan's order of work: each CMFB with gain ahead of its
+       mirrors and a larger input pair, and a row of the project's own (cm_out) on the
+       macro's output common mode at mean plus and minus three sigma.
+     - To come with that step: cm_out, and iq_gain and iq_corner at ss_cold_lowrc, whose
+       misses stand in signoff/pending until then.
+   * - 27
+     - From a checkout whose path has capital letters, every co-simulated command bench
+       (wake, wake0, iq_wake, model) failed: ngspice lowercases the path in a d_cosim
+       model's sim_args, so Icarus could not open rs_seq's compiled file.
+     - serious
+     - The command benches' decks name the compiled sequencer inside the run's own folder,
+       by a path that ngspice leaves alone.
+     - A test that runs a short co-simulated deck, written by the benches' own deck writer,
+       in a folder whose name has capitals.
+   * - 28
+     - The larger bias mirrors moved the 30 dB wake to 1.29 to 2.74 us (ff_hot_highrc), since
+       the 10 uA reference alone charges about 9 pF of mirror gates on stage 1's bias line.
+     - moderate
+     - A start-up path in rs_bias that charges the bias lines fast when pd falls and lets go
+       before acquisition ends, planned with the drawing of the other leaves; aim 2.0 us at
+       every corner.
+     - To come: wake, wake0 and iq_wake at every corner, and the power-down current with the
+       path off. The wake row itself (4 us) holds today.
+   * - 29
+     - CI took 176.9 CPU-minutes for the channel alone on the machine that runs it, against
+       the 150 that a two-core machine allows in CI's time, and the pair would add some 120
+       to 260 more.
+     - critical
+     - The merged stage 1 (row 25); the operating points of the benches that solve several
+       seeded from the first where ngspice allows it; the pair's configuration in signoff/
+       with its matching rows and transients at tt, ss_cold_lowrc and ff_hot_highrc, and
+       the other corners in make iq-corners; its wiring fault caught by a one-run row
+       without mismatch (iq_symmetry, I less Q within 0.02 dB at every code).
+     - The README's tally of bench, corners, samples and CPU, from make cpu-tally, and
+       the CPU of a whole .ci/run.
+   * - 30
+     - A CMFB with no gain ahead of its mirrors turns each 1 % of current-ratio error into 2
+       to 3 mV at the output, so area alone cannot remove the macro's 26 mV mean error at
+       ss_cold_lowrc.
+     - serious
+     - The same common-mode step as row 26: at least 20 dB ahead of the mirrors with its own
+       dominant pole and 45 degrees of margin at ss_cold_lowrc, area on the input pair, each
+       stage budgeted at 10 mV mean and 6 mV sigma.
+     - To come: cm_out with each stage's figure printed, and the phase margin of every
+       common-mode loop.
+   * - 31
+     - A merge keyed on pin order swaps ad and as, because fingers alternate drain and
+       source, and one that keeps a single finger's junction loses about 0.3 pF at stage
+       1's tail. Neither an operating point nor signoff's capacitance rule sees either.
+     - serious
+     - Junction areas and perimeters are summed by net and shared over the copies, only
+       fingers with every parameter equal merge, and the merge keeps the finger's width.
+       Summing W into one wide device was tried first and moved the corners' operating
+       point by up to 1.7 mV, because the kit's corner shift of Vth has a factor in the
+       instance's w (doc/failures.md).
+     - tests/test_merge_fingers.py (both orientations, three fingers, a pair in series,
+       unequal widths and lengths, garbled lines); the record of loop_s1, loop_s2, bw,
+       noise and the operating points, merged against unmerged, at both crossing corners.
+   * - 32
+     - The plan put the pair back in CI before the cause of its misses at ss_cold_lowrc was
+       fixed, and one step held the merge, three CMFB redesigns, a redrawn stage 1, the
+       checkout path and a start-up circuit.
+     - serious
+     - The order of work is split into three steps: the simulation cost with the pair back
+       in CI, then the common mode with stage 1 redrawn, then the start-up path and the
+       other leaves drawn.
+     - The plan's order of work.
+
