@@ -87,7 +87,8 @@ clean:
 # the build from clean, each bench of each models configuration at the corners and samples of
 # its rows (signoff sim, one core a bench, four benches at a time), the analog configuration
 # whole, and the tests. Each line of build/tally/tally.txt gives user and system seconds and,
-# for a bench, its number of runs; the README's tally adds them up. A planted fault reruns its
+# for a bench, its number of runs (time notes a bench whose rows missed, which signoff sim
+# reports by its exit status); the README's tally adds them up. A planted fault reruns its
 # row's bench at that row's corners, so the README counts it from its bench's line.
 TALLY := build/tally
 TALLY_CONFIGS := signoff/reckon_servo.toml signoff/reckon_servo_iq.toml
@@ -101,8 +102,8 @@ cpu-tally:
 	  done; \
 	done | xargs -P 4 -L 1 sh -c 'name=$$(basename $$0 .toml); \
 	  /usr/bin/time -f "$$name $$1 %U %S" -o $(TALLY)/$$name.$$1.cpu \
-	    signoff sim $$0 $$1 -j 1 --out $(TALLY)/$$name/$$1 > $(TALLY)/$$name.$$1.log 2>&1 || exit 255; \
-	  echo "runs $$(find $(TALLY)/$$name/$$1 -name run.log | wc -l)" >> $(TALLY)/$$name.$$1.cpu'
+	    signoff sim $$0 $$1 -j 1 --out $(TALLY)/$$name/$$1 > $(TALLY)/$$name.$$1.log 2>&1; \
+	  echo "runs $$(ls -d $(TALLY)/$$name/$$1/spec/$$1/*/ | wc -l)" >> $(TALLY)/$$name.$$1.cpu'
 	/usr/bin/time -f "rs_stage1 whole %U %S" -o $(TALLY)/rs_stage1.cpu \
 	  signoff run signoff/rs_stage1.toml > $(TALLY)/rs_stage1.log 2>&1
 	/usr/bin/time -f "tests - %U %S" -o $(TALLY)/tests.cpu $(MAKE) test > $(TALLY)/tests.log 2>&1

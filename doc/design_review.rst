@@ -192,8 +192,8 @@ hand calculations, not simulations kept in the project.
      - Every gain-setting resistor is built for a sigma of 0.15 % or less with its heads:
        stage 1's Rin1 and Rf1 from 2.85 um segments in series and parallel (0.10 to 0.145 %),
        stage 2's from two 1.41 um segments each (0.10 %). Stage 1 was redrawn to match.
-     - iq_match (iq_gain, 30 samples at tt, ss_cold_lowrc and ff_hot_highrc, by make iq
-       outside CI) with stage 1 extracted; stage1_gain on the redrawn layout.
+     - iq_match (iq_gain, 30 samples at tt, ss_cold_lowrc and ff_hot_highrc, in CI) with
+       stage 1 extracted; stage1_gain on the redrawn layout.
    * - 21
      - The pairs run in weak inversion, so each stage's bandwidth follows its tail current,
        and the mirrors that set the tails (stage 1's 8/0.5 diode, rs_bias's 16/1 copy) give

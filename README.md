@@ -36,7 +36,7 @@ leakage reduction" (section 2.2).
 | block | file | what it is |
 |---|---|---|
 | rs_bias | xschem/rs_bias.sch | mirror of the 10 uA reference into three 10 uA sinks, off in pd |
-| rs_stage1 | xschem/rs_stage1.sch, layout/rs_stage1.tcl | OTA1, Rin1 array (0, 6, 12, 18 dB), Rf1, Rinj, vcm sense |
+| rs_stage1 | xschem/rs_stage1.sch, layout/rs_stage1.tcl, simulated through layout/merge_fingers.tcl | OTA1, Rin1 array (0, 6, 12, 18 dB), Rf1, Rinj, vcm sense |
 | rs_stage2 | xschem/rs_stage2.sch | OTA2, Rin2 (0 or 12 dB), Rf2 |
 | rs_servo | xschem/rs_servo.sch | OTA3, switched R string, C, reset of C in pd |
 | reckon_servo | spice/reckon_servo.spice | the analog top level with its wire loads |
@@ -52,7 +52,15 @@ off, which is what keeps an amplifier whose outputs start at vdd from latching t
 
 The leaf schematics in xschem/ are drawn in xschem, with the reason for each size written
 beside the device, and `make` netlists them. rs_stage1 is also drawn in Magic by
-layout/rs_stage1.tcl, and every bench simulates its extracted netlist. doc/datasheet.md is the
+layout/rs_stage1.tcl, and every bench simulates its extracted netlist with each group of
+parallel fingers written once (`make merged`). Magic writes every finger as a device of its
+own, and the kit builds each one from its own model bins, so the 536 fingers of stage 1 cost
+more to set up than the circuit costs to solve. layout/merge_fingers.tcl writes each group as
+m copies of the finger with the kit's mult set to the same count, which keeps the finger's
+width for the kit's bins and its corner equations, gives the group one mismatch draw over
+its whole area, and sums the junctions by net. The configurations sign off on that netlist
+through their extracted key, and `make merge-compare` shows it against Magic's own (the same
+to six digits at three corners, doc/records.md). doc/datasheet.md is the
 datasheet, doc/records.md holds the model and its long records, doc/design_review.rst the
 review of the plan and doc/failures.md the failures met while building it.
 
@@ -140,59 +148,94 @@ weak inversion for 0.15 V of Vsd at ss_cold. The servo's g2-low receive tap is s
 pair's benches feed vdd and vss through a package model that both channels share
 (benches/include/package.spice: a 2 mm bond wire to each pad, 200 pF of decoupling).
 
-The pair's configuration is iq/reckon_servo_iq.toml, with rows of the project's own. It runs
-by `make iq`, outside CI: an iq_match sample takes about 87 s of CPU, because each of its six
-operating points needs gmin stepping, and the matching rows at three corners with their fault
-would add some 260 CPU-minutes to CI's budget of 150 (signoff/pending). The figures below come
-from `signoff sim iq/reckon_servo_iq.toml` on 2026-12-21 at commits 91b24a0 (iq_match at tt)
-and fe552e1 (the rest), whose circuits are the same, with stage 1 extracted and the other
-leaves from their schematics. Each matching figure is the worst of mean plus and minus three
-sigma over 30 fixed-seed samples and over the codes (and frequencies) of its rows.
+The pair's configuration is signoff/reckon_servo_iq.toml, with rows of the project's own, and
+CI signs it off with the channel's. The figures below come from `make cpu-tally` on 2026-12-21
+at commit b032934 (`signoff sim signoff/reckon_servo_iq.toml BENCH`, every bench at the
+corners and samples of its rows), with stage 1 extracted and merged and the other leaves
+from their schematics. Each matching figure is the worst of mean plus and minus three sigma
+over 30 fixed-seed samples and over the codes (and frequencies) of its rows.
 
 | row | limit | tt | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|
-| iq_gain, I less Q gain at 200 kHz, codes 0 to 5 | ±0.1 dB | ±0.062 | -0.120 at code 0, missed | ±0.063 |
-| iq_phase, codes 0 and 5, 50 kHz and 200 kHz | ±1 deg | ±0.17 | ±0.59 | ±0.21 |
-| iq_phase, codes 0 and 5, 1 MHz | ±1 deg | ±0.82 | ±0.74 | ±0.98 |
-| iq_corner, (fc I less fc Q) / fc, codes 0 to 5 | ±2 % | ±0.91 | -3.04 at code 0, missed | ±0.82 |
-| iq_wake, both outputs within 20 mV, 30 dB, +30 / -30 mV | <= 4 us | 2.12 | not run | not run |
+| iq_gain, I less Q gain at 200 kHz, codes 0 to 5 | ±0.1 dB | -0.069 | -0.103 at code 4, -0.101 at code 0, missed | -0.069 |
+| iq_phase, codes 0 and 5, 50 kHz and 200 kHz | ±1 deg | 0.15 | -0.56 | 0.18 |
+| iq_phase, codes 0 and 5, 1 MHz | ±1 deg | 0.70 | 0.63 | 0.86 |
+| iq_corner, (fc I less fc Q) / fc, codes 0 to 5 | ±2 % | -0.80 | -2.93 at code 0, -2.21 at code 1, missed | -0.81 |
+| iq_symmetry, I less Q gain without mismatch, codes 0 to 5 | ±0.02 dB | 3e-8 | 3e-8 | 6e-9 |
+| iq_wake, both outputs within 20 mV, 30 dB, +30 / -30 mV | <= 4 us | 2.11 | 1.78 | 2.73 |
 | iq_active, receive, 30 dB | <= 3.0 mA (tt) | 2.00 | | |
-| iq_powerdown, 85 C, with rs_seq as cells | <= 2 uA | 0.142 | not run | not run |
+| iq_powerdown, 85 C, with rs_seq as cells | <= 2 uA | 0.142 | 0.100 | 0.278 |
 
-At ss_cold_lowrc iq_gain and iq_corner miss at codes 0 and 1 (-0.120 and -0.109 dB, -3.04
-and -2.27 %). One sample of the 30 carries it: it reads -0.118 dB and -3.02 % at code 0, with
-an error that shrinks as stage 1's gain rises, while the other 29 lie within 0.065 dB. Its
-cause is not yet traced, and the four rows stand in signoff/pending after this second
-attempt. The phase at 2 MHz is printed and judged by no row: its sigma is 0.48 degrees at code 5 at tt
-(1.45 degrees at three sigma). Crosstalk from I to Q through the package and the shared
-controls, in small signal with I alone driven at 30 dB, is -198.3 dBc with the nominal package
-and -186.2 dBc with its wires four times as long (iq_supply at tt). Without mismatch the pair is
-symmetric, so this is the floor that its layout will raise. The other corners of the pair,
-and its planted fault (tests/faults/iq_gain_lines_crossed.patch, Q's g1_1 and g1_2 crossed,
-which moves I less Q by 6 dB at codes 1, 2 and 4 without mismatch), have not been run by
-signoff on this design. doc/records.md keeps the pair's runs, those before the resize too.
+iq_symmetry also holds at ss_cold and ff_hot (under 4e-8 dB). At ss_cold_lowrc iq_gain misses
+at codes 0 and 4 and iq_corner at codes 0 and 1, and the four rows stand in signoff/pending
+after the second attempt. The merged netlist has fewer instances to draw mismatch for, so
+its 30 samples are other draws than the unmerged one's, and the misses moved with them: the
+unmerged draws missed iq_gain at codes 0 and 1 (-0.120 and -0.109 dB), through one sample
+whose stage 1 common mode sat 104 mV apart in I and Q. The design review (row 26) puts the
+cause in the common-mode loops' spread over mismatch at the cold, slow corner, and the
+common-mode redesign takes it up. The phase at 2 MHz is printed and judged by no row.
+Crosstalk from I to Q through the package and the shared controls, in small signal with I
+alone driven at 30 dB, is -198.3 dBc with the nominal package and -186.2 dBc with its wires
+four times as long (iq_supply at tt). Without mismatch the pair is symmetric, so this is the
+floor that its layout will raise.
+
+The planted fault (tests/faults/iq_gain_lines_crossed.patch, Q's g1_1 and g1_2 crossed)
+moves I less Q by about 6 dB at codes 1, 2 and 4, which iq_symmetry catches in one run a
+corner. `make iq-corners` runs iq_match, iq_wake and iq_pd at ss_cold and ff_hot, which the
+rows leave out, and doc/records.md keeps what it printed, with the pair's earlier runs.
 
 ## Run times
 
-Each simulation is one thread. In the sign-off run of the results above (8 cores, the run
-folders' file times, with three other simulations beside it for part of the run), each model
-bench took 378 to 512 s, each func 327 to 353 s, each wake 217 to 235 s, each wake0 164 to
-186 s, each pd run 165 to 203 s, each loop_servo 142 to 475 s, each range search 59 to 217 s
-and each offset sample 6 to 35 s, and the AC benches 9 to 107 s. The wake benches take their
-final value from an operating point of their own and simulate one channel: at tt a wake took
-115 s against the 297 s of the old deck, which carried a second channel for its final value
-(doc/records.md). The layout build takes about 10 s and the synthesis of rs_seq a few seconds.
+Each simulation is one thread. `make cpu-tally` measures what every part of `.ci/run` costs,
+each bench alone under GNU time with `signoff sim CONFIG BENCH -j 1`, so that it runs at the
+corners and samples that its rows name, four benches at a time. The table is its run on
+2026-12-21 at commit b032934 on this 8-core machine, which runs CI, with stage 1 merged. CPU
+is user plus system time in seconds.
 
-The whole of `.ci/run` on a clean clone at 0f4023d (empty HOME, 2026-12-21) took 31 min 21 s on
-8 cores and 174.7 CPU-minutes (user plus system, as `time` printed them), with both
-configurations ending SIGNOFF PASS and 94 tests passed. Run again at bd8044e, which changed
-only documents and signoff/pending, with nothing else on the machine, it took 27 min 52 s and
-176.9 CPU-minutes, with the same verdicts. That is over the 150 CPU-minutes that
-CI may take on a machine with two cores; signoff/pending keeps it as an open item (ci_cpu).
-The five corners and the model bench's longer start-up run added most of it since the last
-landing. The pair's iq_match takes about 87 s of CPU a sample (43 CPU-minutes for 30 samples
-at tt), and its wake 2 to 5 minutes a run, which is why the pair's configuration runs
-outside CI.
+| bench | corners and samples | runs | CPU a run | CPU |
+|---|---|---|---|---|
+| model | 5 corners | 5 | 39.8 | 199 |
+| pd | 5 corners, 85 C | 5 | 58.8 | 294 |
+| func | 5 corners | 5 | 32.5 | 162 |
+| flow | none | 1 | 149.3 | 149 |
+| offset | tt, ss_cold, ff_hot x 30 samples | 90 | 1.5 | 139 |
+| wake | 5 corners | 5 | 25.5 | 128 |
+| wake0 | 5 corners | 5 | 24.2 | 121 |
+| loop_servo | 5 corners | 5 | 11.5 | 57 |
+| hd3 | 5 corners | 5 | 7.6 | 38 |
+| range | 5 corners | 5 | 7.6 | 38 |
+| loop_s2 | 5 corners | 5 | 5.8 | 29 |
+| loop_s1 | 5 corners | 5 | 5.3 | 27 |
+| latch0 | 5 corners | 5 | 5.3 | 26 |
+| hp | 5 corners | 5 | 4.5 | 22 |
+| gain | 5 corners | 5 | 4.1 | 20 |
+| noise | 5 corners | 5 | 3.3 | 17 |
+| bw | 5 corners | 5 | 3.0 | 15 |
+| supply | tt | 1 | 9.9 | 10 |
+| seq_tb | none | 1 | 9.3 | 9 |
+| seq_reset | none | 1 | 1.7 | 2 |
+| iq_match | tt, ss_cold_lowrc, ff_hot_highrc x 30 samples | 90 | 8.9 | 803 |
+| iq_pd | tt, ss_cold_lowrc, ff_hot_highrc, 85 C | 3 | 137.3 | 412 |
+| iq_wake | tt, ss_cold_lowrc, ff_hot_highrc | 3 | 87.8 | 263 |
+| iq_symmetry | 5 corners | 5 | 7.6 | 38 |
+| iq_supply | tt | 1 | 30.2 | 30 |
+| rs_stage1, whole (DRC, LVS, extraction, stage1_gain at 3 corners, its fault) | | | | 59 |
+| four planted faults of the two models configurations, counted from their benches' lines (gain, hp, seq_tb, iq_symmetry) and 10 s of rebuilt netlists | | | | 100 |
+| make all, from clean | | | | 29 |
+| make test | | | | 45 |
+| sum | | | | 3283 |
+
+That is 54.7 CPU-minutes: 25.1 for the channel's benches, 25.8 for the pair's, and the
+rest for the layout checks, the faults, the build and the tests. One run at one corner keeps
+to the project's budgets: the pair's circuit expands in 1.3 s, a wake or wake0
+takes 24 to 26 s, func 33 s and iq_wake 88 s, an iq_match sample 8.9 s, and no AC bench more
+than 12 s a run. The pd benches (59 s and 137 s a run) simulate rs_seq as the kit's cells,
+and the flow bench (149 s) routes rs_seq.
+
+The whole of `.ci/run` on a clean clone (figures below) prints the CPU after each step with
+the shell's `times`, so its own total can be set against this sum. Before the merge,
+`.ci/run` at bd8044e took 176.9 CPU-minutes for the channel alone, and an iq_match sample
+about 87 s.
 
 ## Running it
 
@@ -213,6 +256,11 @@ The datasheet's curves come from the last whole sign-off run in build/signoff:
 
     make plots
 
+The records that CI does not make, each kept in doc/records.md or doc/crossings.md:
+`make iq-corners` (the pair at ss_cold and ff_hot), `make merge-compare` (stage 1 merged
+against Magic's extraction), `make crossings`, `make model bursts sweeps`, and `make
+cpu-tally` (the run-time table below, which also needs GNU time).
+
 ## Sign-off
 
 `signoff` is the tool that the project's sign-off needs: `signoff run signoff/reckon_servo.toml`
@@ -223,5 +271,8 @@ stage 1 (DRC, LVS, extraction) and its own gain row. Its last line is the verdic
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending with its reason; CI prints that list. `.ci/run` installs what the project
 uses, builds everything, runs `signoff run` on each configuration in signoff/, prints
-signoff/pending and then runs `make test`. The pair's configuration, iq/reckon_servo_iq.toml,
-is signed off the same way by `make iq`, outside CI until its matching bench fits CI's time.
+signoff/pending and then runs `make test`. `signoff run signoff/reckon_servo_iq.toml` (or
+`make iq`) signs off the pair, its matching rows with 30 samples at three corners, its wake
+and power-down at the same three and its planted fault. Every configuration simulates stage
+1 from build/merged/rs_stage1.spice, and `-D merged=` on `signoff sim` or `signoff run` puts
+Magic's extraction as it is in its place.
