@@ -67,16 +67,19 @@ review of the plan and doc/failures.md the failures met while building it.
 ## Results
 
 The last whole sign-off of the channel, `signoff run signoff/reckon_servo.toml` inside `.ci/run`
-on a clean clone at commit 0f4023d (2026-12-21), ended SIGNOFF PASS: every row of the
+on a clean clone at commit 2324f31 (2026-12-21), ended SIGNOFF PASS: every row of the
 specification and every row of the project's own is met at every corner, and the three
 planted faults are caught. Stage 1 is simulated from its extracted layout (Magic, wiring
-capacitance) in every bench, and rs_bias, rs_stage2 and rs_servo from their schematics, with
-junction areas and the estimated wire loads of spice/reckon_servo.spice. The corners are tt,
+capacitance, parallel fingers merged) in every bench, and rs_bias, rs_stage2 and rs_servo from
+their schematics, with junction areas and the estimated wire loads of spice/reckon_servo.spice,
+so signoff's table reports the analog rows as met on the schematic. The corners are tt,
 ss_cold and ff_hot of the specification, and two crossings of the ranges kept as corners:
 ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C), where both stages first missed their margin,
 and ff_hot_highrc (ff, 1.98 V, 85 C, high R and C), which holds the low end of the receive
-corner and of the bandwidth (doc/crossings.md). doc/datasheet.md gives every figure of that
-run with its minimum, typical and maximum. The thinnest are these:
+corner and of the bandwidth (doc/crossings.md). doc/datasheet.md gives every figure of the
+run at 0f4023d, before the merge, with its minimum, typical and maximum. The thinnest figures
+of the run at 2324f31 are below, and each reads as it did at 0f4023d to the digits given,
+but for the offset, whose samples are other draws (5.90 mV against 6.33 mV):
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -84,7 +87,7 @@ run with its minimum, typical and maximum. The thinnest are these:
 | bandwidth | >= 2.5 MHz | 2.72 MHz | ff_hot_highrc |
 | hp_corner | 10 to 22 kHz | 10.47 and 21.09 kHz | ff_hot_highrc, ss_cold_lowrc |
 | wake | <= 4 us | 2.74 us | ff_hot_highrc |
-| offset | -20 to 20 mV | 6.33 mV | ff_hot |
+| offset | -20 to 20 mV | 5.90 mV | ff_hot |
 | i_active | <= 1.5 mA (tt) | 1.002 mA | tt |
 | i_powerdown | <= 2 uA (85 C) | 0.278 uA | ff_hot_highrc |
 | pm_stage1 | >= 55 deg | 60.7 deg | ss_cold_lowrc |
@@ -108,7 +111,9 @@ routed logic (1.49 uA at ff_100C_1v95), which still meets the row.
 
 rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS in the
 same run: zero DRC errors, an LVS match in netgen, the extraction, and stage1_gain on the
-extracted cell at the three corners (-0.224 dB worst), with the planted layout fault caught.
+extracted and merged cell at the three corners (-0.224 dB worst), with the planted layout
+fault caught. The pair's configuration ended SIGNOFF OPEN in the same run, its only failures
+the four matching rows at ss_cold_lowrc that signoff/pending lists (the section on the pair).
 The redrawn cell is 226 x 298 um.
 
 ![rs_stage1 layout](doc/img/rs_stage1_layout.png)
@@ -232,10 +237,23 @@ takes 24 to 26 s, func 33 s and iq_wake 88 s, an iq_match sample 8.9 s, and no A
 than 12 s a run. The pd benches (59 s and 137 s a run) simulate rs_seq as the kit's cells,
 and the flow bench (149 s) routes rs_seq.
 
-The whole of `.ci/run` on a clean clone (figures below) prints the CPU after each step with
-the shell's `times`, so its own total can be set against this sum. Before the merge,
-`.ci/run` at bd8044e took 176.9 CPU-minutes for the channel alone, and an iq_match sample
-about 87 s.
+`.ci/run` prints the CPU after each step with the shell's `times`. Its run on a clean clone at
+2324f31 (empty HOME, a read-only copy of shared/ beside it, one other single-thread
+simulation on the machine for most of it) took 9 min 24 s on 8 cores and 45.2 CPU-minutes in
+all, as `time` printed them:
+
+| step of .ci/run | CPU-minutes | the tally's figure |
+|---|---|---|
+| install and build | 0.5 | 0.5 |
+| signoff/reckon_servo.toml | 20.6 | 25.9 with its three faults |
+| signoff/reckon_servo_iq.toml | 22.5 | 26.4 with its fault |
+| signoff/rs_stage1.toml | 0.9 | 1.0 |
+| make test | 0.7 | 0.8 |
+| whole | 45.2 | 54.7 |
+
+signoff run takes less than its benches run one by one, so the tally is the upper figure to
+plan with. Before the merge, `.ci/run` at bd8044e took 176.9 CPU-minutes for the channel
+alone, and an iq_match sample about 87 s.
 
 ## Running it
 

@@ -117,6 +117,12 @@ Most of the saving is in what ngspice counts as analysis time: each kit instance
 parameters are worked out while the circuit is set up, and that setup falls with the
 instance count.
 
+The spread that the merged instance draws was checked on its own, in one ngspice run at tt
+with mismatch on: 300 copies each of twenty pfet_01v8 fingers (10/0.15, Vsg 1.1 V, Vsd
+1.2 V), of the same twenty as one instance with m = mult = 20, and of one device with W = 200
+and nf = 20. Their drain currents spread by 0.345 %, 0.350 % and 0.352 % (sigma over mean),
+where 300 samples resolve about 4 %.
+
 ## Long records
 
 `make bursts` and `make sweeps` run the model under rs_seq (model/rs_model_records.sv) with
@@ -327,3 +333,48 @@ point still goes through gmin stepping, and none fell back to source stepping or
 operating point. Offset makes one operating point a run, so a seed from the same run has
 nothing to start. Its saving is the skipped attempt alone, and most of its time is the
 circuit's loading and expansion, once for each sample.
+
+## The I/Q pair's matching with stage 1 merged
+
+With stage 1 merged, iq_match ran at its rows' three corners in `make cpu-tally` (commit
+b032934) and at ss_cold and ff_hot in `make iq-corners` (the same circuits and benches), on
+2026-12-21, the other leaves from their schematics. The first three columns are the same
+figures that CI's sign-off of the pair gave at 2324f31. Mean less and plus three sigma of 30
+fixed-seed samples:
+
+| row | tt | ss_cold_lowrc | ff_hot_highrc | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| iq_gain_c0 | -0.051 to 0.047 | -0.101 to 0.099, missed | -0.050 to 0.046 | -0.083 to 0.081 | -0.050 to 0.046 | ±0.1 dB |
+| iq_gain_c1 | -0.065 to 0.061 | -0.083 to 0.083 | -0.066 to 0.061 | -0.074 to 0.073 | -0.065 to 0.061 | ±0.1 dB |
+| iq_gain_c2 | -0.052 to 0.041 | -0.094 to 0.083 | -0.051 to 0.040 | -0.079 to 0.068 | -0.051 to 0.040 | ±0.1 dB |
+| iq_gain_c3 | -0.061 to 0.056 | -0.089 to 0.085 | -0.061 to 0.056 | -0.078 to 0.074 | -0.061 to 0.056 | ±0.1 dB |
+| iq_gain_c4 | -0.065 to 0.053 | -0.103 to 0.090, missed | -0.065 to 0.053 | -0.088 to 0.075 | -0.064 to 0.053 | ±0.1 dB |
+| iq_gain_c5 | -0.069 to 0.063 | -0.097 to 0.092 | -0.069 to 0.064 | -0.085 to 0.080 | -0.069 to 0.064 | ±0.1 dB |
+| iq_phase_c0_50k | -0.11 to 0.10 | -0.56 to 0.50 | -0.08 to 0.08 | -0.28 to 0.25 | -0.13 to 0.12 | ±1 deg |
+| iq_phase_c0_200k | -0.05 to 0.05 | -0.14 to 0.12 | -0.05 to 0.06 | -0.05 to 0.05 | -0.05 to 0.05 | ±1 deg |
+| iq_phase_c0_1m | -0.22 to 0.24 | -0.22 to 0.24 | -0.28 to 0.31 | -0.29 to 0.32 | -0.23 to 0.25 | ±1 deg |
+| iq_phase_c5_50k | -0.13 to 0.12 | -0.27 to 0.25 | -0.10 to 0.10 | -0.15 to 0.14 | -0.14 to 0.14 | ±1 deg |
+| iq_phase_c5_200k | -0.14 to 0.15 | -0.14 to 0.14 | -0.17 to 0.18 | -0.15 to 0.16 | -0.15 to 0.16 | ±1 deg |
+| iq_phase_c5_1m | -0.65 to 0.70 | -0.59 to 0.63 | -0.79 to 0.86 | -0.72 to 0.77 | -0.67 to 0.73 | ±1 deg |
+| iq_corner_c0 | -0.80 to 0.73 | -2.93 to 2.62, missed | -0.74 to 0.69 | -2.01 to 1.79, missed | -0.66 to 0.62 | ±2 % |
+| iq_corner_c1 | -0.80 to 0.74 | -2.21 to 1.99, missed | -0.75 to 0.70 | -1.53 to 1.37 | -0.67 to 0.63 | ±2 % |
+| iq_corner_c2 | -0.80 to 0.75 | -1.68 to 1.53 | -0.75 to 0.71 | -1.20 to 1.09 | -0.67 to 0.63 | ±2 % |
+| iq_corner_c3 | -0.76 to 0.72 | -1.39 to 1.28 | -0.76 to 0.72 | -1.02 to 0.94 | -0.68 to 0.64 | ±2 % |
+| iq_corner_c4 | -0.67 to 0.62 | -1.71 to 1.56 | -0.80 to 0.75 | -1.21 to 1.10 | -0.71 to 0.67 | ±2 % |
+| iq_corner_c5 | -0.68 to 0.64 | -1.43 to 1.33 | -0.81 to 0.76 | -1.05 to 0.97 | -0.73 to 0.68 | ±2 % |
+
+The merged netlist has 480 fewer instances a channel to draw mismatch for, so these samples
+are other draws than the unmerged runs' above, and the rows that miss at ss_cold_lowrc moved
+with them: iq_gain at codes 0 and 4 and iq_corner at codes 0 and 1 miss now, where codes 0
+and 1 of both rows missed before through one sample. No single sample carries the misses
+this time. The gain difference's sigma at code 0 is 0.033 dB at ss_cold_lowrc against 0.016
+dB at tt and ff_hot_highrc, and at ss_cold the corner at code 0 reaches -2.01 %, which no
+row judges. At tt the gain rows' worst ends read 0.051 to 0.069 dB over the codes against 0.047 to
+0.062 dB unmerged, within what 30 samples resolve (about 13 % on a sigma). The phase at 1 MHz and
+code 5 is 0.86 degrees at ff_hot_highrc.
+
+`make iq-corners` also gave iq_wake 2.357 us at ss_cold and 1.863 us at ff_hot, and
+iq_powerdown 0.102 and 0.276 uA at 85 C. At ss_cold the servo tail's Vsd falls to 10.6 mV
+during the wake (tail3_vsd_min_mv), the starved tail of the design review's row 18, which no
+row judges.
+
