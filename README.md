@@ -252,7 +252,8 @@ all, as `time` printed them:
 | whole | 45.2 | 54.7 |
 
 signoff run takes less than its benches run one by one, so the tally is the upper figure to
-plan with. Before the merge, `.ci/run` at bd8044e took 176.9 CPU-minutes for the channel
+plan with. Run again at ef4fbc0, which changed only documents, with nothing else on the
+machine, `.ci/run` took 9 min 13 s and 46.9 CPU-minutes with the same verdicts. Before the merge, `.ci/run` at bd8044e took 176.9 CPU-minutes for the channel
 alone, and an iq_match sample about 87 s.
 
 ## Running it
