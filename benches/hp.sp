@@ -5,9 +5,7 @@ hp: receive high-pass corner at every code, 3 dB below the gain at 200 kHz
 .include $ROOT/benches/include/channel.spice
 Vsig sig 0 DC 30m AC 1
 
-* The first plain Newton attempt never converges on the channel, and gmin stepping follows
-* anyway, so it is skipped. KLU factors each step faster than Sparse.
-.option klu noopiter
+.include $ROOT/benches/include/solver.spice
 
 .control
 save outp outn

@@ -7,10 +7,7 @@ iq_match: I less Q gain, phase and receive corner at every code, one AC sweep a 
 Vsig_i sig_i 0 DC 30m AC 1
 Vsig_q sig_q 0 DC 30m AC 1
 
-* Six operating points of both channels make most of this bench's time. KLU factors the
-* pair's matrix about seven times faster than Sparse, and the first plain Newton attempt is
-* skipped because it never converges on this circuit and gmin stepping follows anyway.
-.option klu noopiter
+.include $ROOT/benches/include/solver.spice
 
 .control
 save outip outin outqp outqn

@@ -6,9 +6,7 @@ iq_symmetry: I less Q gain at 200 kHz at every code, one run without mismatch
 Vsig_i sig_i 0 DC 30m AC 1
 Vsig_q sig_q 0 DC 30m AC 1
 
-* KLU takes a run at tt from about a minute down to 13 s. The first plain Newton attempt is
-* skipped, because it never converges on the pair and gmin stepping follows anyway.
-.option klu noopiter
+.include $ROOT/benches/include/solver.spice
 
 .control
 save outip outin outqp outqn

@@ -5,9 +5,7 @@ offset: receive output offset at 30 dB with the 30 mV input offset, one mismatch
 .include $ROOT/benches/include/channel.spice
 Vsig sig 0 30m
 
-* The first plain Newton attempt never converges on the channel, and gmin stepping follows
-* anyway, so it is skipped. KLU factors each step faster than Sparse.
-.option klu noopiter
+.include $ROOT/benches/include/solver.spice
 
 .control
 save outp outn

@@ -5,9 +5,7 @@ range: input offset that the servo removes in receive at 30 dB
 .include $ROOT/benches/include/channel.spice
 Vsig sig 0 0
 
-* The first plain Newton attempt never converges on the channel, and gmin stepping follows
-* anyway, so it is skipped. KLU factors each step faster than Sparse.
-.option klu noopiter
+.include $ROOT/benches/include/solver.spice
 
 * lower codes have larger input resistors, so their range is wider
 .include $ROOT/benches/include/range_search.spice

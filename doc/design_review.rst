@@ -240,7 +240,7 @@ hand calculations, not simulations kept in the project.
        fingers written once, as m copies of the finger with the kit's mult (make merged,
        layout/merge_fingers.tcl), through the configurations' extracted key: 56 MOS
        instances where there were 536. One run of the pair at tt with mismatch fell from
-       79 s to 9 s.
+       79 s to 9 s (doc/records.md).
      - tests/test_merge_fingers.py; the records of merged against unmerged (make
        merge-compare); the README's CPU tally and CI's time.
    * - 26

@@ -181,8 +181,8 @@ cause in the common-mode loops' spread over mismatch at the cold, slow corner, a
 common-mode redesign takes it up. The phase at 2 MHz is printed and judged by no row.
 Crosstalk from I to Q through the package and the shared controls, in small signal with I
 alone driven at 30 dB, is -198.3 dBc with the nominal package and -186.2 dBc with its wires
-four times as long (iq_supply at tt). Without mismatch the pair is symmetric, so this is the
-floor that its layout will raise.
+four times as long (iq_supply at tt in the tally run, the same as before the merge). Without
+mismatch the pair is symmetric, so this is the floor that its layout will raise.
 
 The planted fault (tests/faults/iq_gain_lines_crossed.patch, Q's g1_1 and g1_2 crossed)
 moves I less Q by about 6 dB at codes 1, 2 and 4, which iq_symmetry catches in one run a
@@ -232,7 +232,7 @@ is user plus system time in seconds.
 
 That is 54.7 CPU-minutes: 25.1 for the channel's benches, 25.8 for the pair's, and the
 rest for the layout checks, the faults, the build and the tests. One run at one corner keeps
-to the project's budgets: the pair's circuit expands in 1.3 s, a wake or wake0
+to the project's budgets: the pair's circuit expands in 1.3 s (doc/records.md), a wake or wake0
 takes 24 to 26 s, func 33 s and iq_wake 88 s, an iq_match sample 8.9 s, and no AC bench more
 than 12 s a run. The pd benches (59 s and 137 s a run) simulate rs_seq as the kit's cells,
 and the flow bench (149 s) routes rs_seq.
@@ -253,8 +253,9 @@ all, as `time` printed them:
 
 signoff run takes less than its benches run one by one, so the tally is the upper figure to
 plan with. Run again at ef4fbc0, which changed only documents, with nothing else on the
-machine, `.ci/run` took 9 min 13 s and 46.9 CPU-minutes with the same verdicts. Before the merge, `.ci/run` at bd8044e took 176.9 CPU-minutes for the channel
-alone, and an iq_match sample about 87 s.
+machine, `.ci/run` took 9 min 13 s and 46.9 CPU-minutes with the same verdicts. Before the
+merge, `.ci/run` at bd8044e took 176.9 CPU-minutes for the channel alone, and an iq_match
+sample about 87 s.
 
 ## Running it
 

@@ -86,7 +86,7 @@ device). The 536 MOS fingers become 56 instances, and with the 222 resistor segm
 MIMs stage 1 has 289 kit instances where it had 769. `make merge-compare` runs
 compare/merge.toml (the channel's configuration with a bench, op_points, that prints the
 operating point) once on that netlist and once with `-D merged=`, which simulates Magic's
-extraction as it is. Both ran on 2026-12-21 on the working tree of this record's commit,
+extraction as it is. Both ran on 2026-12-21 on the circuits and merge of commit fd1cdc5,
 rs_bias, rs_stage2 and rs_servo from their schematics:
 
 | figure | corners | merged against unmerged |
