@@ -3,6 +3,7 @@ func: the whole channel woken by rs_seq at 30 dB, 30 mV input offset, a 500 kHz 
 .csparam t_stop={t_stop}
 .include $ROOT/benches/include/code.spice
 .include $ROOT/benches/include/sequencer.spice
+Ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 .include $ROOT/benches/include/controls.spice
 .include $ROOT/benches/include/channel.spice
 * offset, and the tone gated by the ready bridge

@@ -4,6 +4,7 @@
 .csparam t_stop={t_stop}
 .include $ROOT/benches/include/code.spice
 .include $ROOT/benches/include/sequencer.spice
+Ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 .include $ROOT/benches/include/controls.spice
 .include $ROOT/benches/include/channel.spice
 Vsig sig 0 30m

@@ -193,3 +193,110 @@ def test_flatten_copies_includes_with_the_root_spelled_out(tmp_path):
     outer.write_text(f".include {tmp_path / 'missing.spice'}\n")
     result = subprocess.run(["tclsh", script], capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
+
+
+# The wake after a short power-down (mode rewake): en rises at 1 us, falls at 6 us and rises
+# again t_sleep later; each time in power-down has a folder of its own.
+SLEEPS = {"clock": 62.5e-9, "500ns": 0.5e-6, "2us": 2e-6}
+T_OFF = 6e-6
+
+
+def rewake_wave(time, final, t_back, late_at):
+    # the first wake as settling() gives it, back at final before 6 us; then a swing after
+    # the second edge and a 30 mV bump peaking late_at after it, which leaves the band 66.7 ns
+    # before its peak and returns 33.3 ns after it
+    first = settling(numpy.minimum(time, T_OFF - 0.1e-6), final)
+    second = numpy.interp(time - t_back, [0, 0.1e-6, 0.5e-6, late_at - 0.2e-6, late_at,
+                                          late_at + 0.1e-6, 20e-6],
+                          [0, 0.4, 0, 0, 0.03, 0, 0])
+    return numpy.where(time < t_back, first, final + second)
+
+
+def write_rewake(folder, final=0.03, late={"clock": 1.5e-6, "500ns": 2.2e-6, "2us": 3.0e-6},
+                 ready_falls=True, waves=None):
+    folder.mkdir(exist_ok=True)
+    (folder / "final.log").write_text(f"vout_final = {final}\n")
+    for index, (label, t_sleep) in enumerate(SLEEPS.items()):
+        t_back = T_OFF + t_sleep
+        time = numpy.arange(0, t_back + 7.5e-6 + 1e-13, 1e-9)
+        wave = waves[label] if waves and label in waves else \
+            (lambda t, f: rewake_wave(t, f, t_back, late[label]))
+        # ready up 3.637 us after each edge, down at the second clock edge after en falls
+        down = T_OFF + 0.135e-6 if ready_falls else 30e-6
+        ready = numpy.interp(time, [0, 4.637e-6, 4.638e-6, down, down + 1e-9,
+                                    t_back + 3.637e-6, t_back + 3.638e-6, 30e-6],
+                             [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+        run = folder / label
+        run.mkdir(exist_ok=True)
+        with open(run / "rewake.dat", "w") as handle:
+            handle.write("time vout final ready\n")
+            for row in zip(time, wave(time, final), numpy.full_like(time, final), ready):
+                handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+        (run / "rewake.log").write_text(f"tail3_vsd_min_mv = {200.0 + index}\n"
+                                        f"sum3_max_mv = {700.0 + index}\n")
+    return folder
+
+
+def test_rewake_times_each_second_wake_from_its_own_edge(tmp_path):
+    run = write_rewake(tmp_path / "run")
+    code, figures, err = read(run, "rewake")
+    assert code == 0, err
+    assert figures["final_mv"] == pytest.approx(30.0, abs=1e-9)
+    # each last exit is 33.3 ns after its bump's peak, itself late_at after the second edge
+    assert figures["t_wake_clock_us"] == pytest.approx(1.5333, abs=0.002)
+    assert figures["t_wake_500ns_us"] == pytest.approx(2.2333, abs=0.002)
+    assert figures["t_wake_2us_us"] == pytest.approx(3.0333, abs=0.002)
+    assert figures["t_ready_500ns_us"] == pytest.approx(3.6375, abs=1e-5)
+    assert figures["tail3_vsd_min_500ns_mv"] == 201.0
+    assert figures["sum3_max_2us_mv"] == 702.0
+    # the same bumps the other way round
+    run = write_rewake(tmp_path / "swapped", late={"clock": 3.0e-6, "500ns": 2.2e-6, "2us": 1.5e-6})
+    code, figures, err = read(run, "rewake")
+    assert code == 0, err
+    assert figures["t_wake_clock_us"] == pytest.approx(3.0333, abs=0.002)
+    assert figures["t_wake_2us_us"] == pytest.approx(1.5333, abs=0.002)
+
+
+def test_rewake_that_never_settles_reads_the_whole_run(tmp_path):
+    # 170 mV off from the second edge to the end: the figure is the run's 7.5 us past the edge
+    t_back = T_OFF + SLEEPS["500ns"]
+    stuck = lambda t, f: numpy.where(t < t_back, rewake_wave(t, f, t_back, 2e-6), f - 0.17)
+    run = write_rewake(tmp_path / "run", waves={"500ns": stuck})
+    code, figures, err = read(run, "rewake")
+    assert code == 0, err
+    assert figures["t_wake_500ns_us"] == pytest.approx(7.5, abs=0.002)
+    assert figures["t_wake_clock_us"] == pytest.approx(1.5333, abs=0.002)
+
+
+def test_rewake_whose_first_wake_is_unusable_fails(tmp_path):
+    # first wake never out of the band, or still out of it when en falls
+    t_back = T_OFF + SLEEPS["2us"]
+    still = lambda t, f: numpy.where(t < t_back, f, rewake_wave(t, f, t_back, 2e-6))
+    run = write_rewake(tmp_path / "still", waves={"2us": still})
+    assert read(run, "rewake")[0] != 0
+    late = lambda t, f: numpy.where(t < T_OFF, f + 0.1, rewake_wave(t, f, t_back, 2e-6))
+    run = write_rewake(tmp_path / "late", waves={"2us": late})
+    assert read(run, "rewake")[0] != 0
+
+
+def test_rewake_without_a_power_down_fails(tmp_path):
+    run = write_rewake(tmp_path / "run", ready_falls=False)
+    code, figures, _ = read(run, "rewake")
+    assert code != 0 and figures == {}
+
+
+@pytest.mark.parametrize("damage", [
+    lambda run: (run / "final.log").unlink(),
+    lambda run: (run / "clock" / "rewake.dat").unlink(),
+    lambda run: (run / "2us" / "rewake.log").write_text("tail3_vsd_min_mv = 200\n"),
+    lambda run: (run / "500ns" / "rewake.log").write_text(
+        (run / "500ns" / "rewake.log").read_text() + "doAnalyses: TRAN:  Timestep too small\n"),
+    lambda run: (run / "500ns" / "rewake.dat").write_text(
+        (run / "500ns" / "rewake.dat").read_text().replace("e-09 ", "e-09 x", 1)),
+])
+def test_rewake_missing_or_garbled_fails(tmp_path, damage):
+    run = write_rewake(tmp_path / "run")
+    assert read(run, "rewake")[0] == 0
+    damage(run)
+    code, figures, _ = read(run, "rewake")
+    assert code != 0 and figures == {}

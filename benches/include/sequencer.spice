@@ -1,12 +1,11 @@
-* rs_seq co-simulated in Icarus, with its clock, reset, enable and settings from the bench.
-* Parameters: t_en (enable edge), gain_code (0 to 7), acq_code (acq_cycles).
+* rs_seq co-simulated in Icarus, with its clock, reset and settings from the bench. The deck
+* drives en. Parameters: gain_code (0 to 7), acq_code (acq_cycles).
 * The clock has 1 ns edges through 50 ohm; the bridges switch at vdd/2, so the logic never
 * sees an unknown level on a clock edge, and drive back with 1 ns edges at {vdd}.
 Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
 Rclk clk_src clk 50
 Cclk clk 0 10f
 Vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
-Ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 Vgain2 gain2 0 {vdd * floor(gain_code / 4)}
 Vgain1 gain1 0 {vdd * (floor(gain_code / 2) - 2 * floor(gain_code / 4))}
 Vgain0 gain0 0 {vdd * (gain_code - 2 * floor(gain_code / 2))}

@@ -10,6 +10,7 @@
 .csparam vout_q_final={vout_q_final}
 .include $ROOT/benches/include/code.spice
 .include $ROOT/benches/include/sequencer.spice
+Ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 .include $ROOT/benches/include/controls.spice
 .include $ROOT/benches/include/pair.spice
 Vsig_i sig_i 0 30m

@@ -1,5 +1,6 @@
 * rs_seq alone under its bridges: a wake at t_en, read at the bridges' outputs
 .include $ROOT/benches/include/sequencer.spice
+Ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 
 .control
 save seq_pd seq_g1_2 seq_ready
