@@ -646,6 +646,10 @@ proc floorplan {} {
     # First-stage loads with their CM resistors and capacitors over them
     fet top m3 n $load_w $out_l 9 x1 xm vss vss
     fet bot m4 n $load_w $out_l 9 x2 xm vss vss
+
+    # Power-down pull-downs of the output devices' gates, beside the loads on the same nets
+    fet top mnd3 n 1 0.5 1 x1 pdx vss vss
+    fet bot mnd4 n 1 0.5 1 x2 pdx vss vss
     gap top 3
     gap bot 3
     resistors top rx1 sky130_fd_pr__res_high_po_0p35 $rx_l \

@@ -16,7 +16,7 @@ T {bias and power-down} -620 -770 0 0 0.4 0.4 {layer=8}
 T {input pair} -60 -495 0 0 0.4 0.4 {layer=8}
 T {Miller compensation} -760 -360 0 0 0.3 0.3 {layer=8}
 T {Miller compensation} 560 -360 0 0 0.3 0.3 {layer=8}
-T {first-stage loads} -300 -30 0 0 0.3 0.3 {layer=8}
+T {first-stage loads} -170 -76 0 0 0.3 0.3 {layer=8}
 T {output stage} 760 -770 0 0 0.4 0.4 {layer=8}
 T {CMFB sense divider} 1000 -540 0 0 0.4 0.4 {layer=8}
 T {CMFB amplifier} 1600 -770 0 0 0.4 0.4 {layer=8}
@@ -796,6 +796,51 @@ N 0 10 0 40 {lab=vss}
 N -80 -20 -40 -20 {lab=pdi}
 C {lab_pin.sym} -80 -20 0 0 {name=l48 sig_type=std_logic lab=pdi}
 T {pd: M3/M4 off} 10 12 0 0 0.2 0.2 {layer=4}
+
+C {sky130_fd_pr/nfet_01v8.sym} -240 -20 0 0 {name=MPD3
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+N -220 -66 -220 -50 {lab=x1}
+C {lab_pin.sym} -220 -66 0 0 {name=l91 sig_type=std_logic lab=x1}
+N -220 -20 -220 10 {lab=vss}
+N -220 10 -220 40 {lab=vss}
+C {lab_pin.sym} -260 -20 0 0 {name=l92 sig_type=std_logic lab=pdi}
+T {pd: x1 to vss, as a long pd leaves it} -210 12 0 0 0.2 0.2 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -20 0 1 {name=MPD4
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 220 -66 220 -50 {lab=x2}
+C {lab_pin.sym} 220 -66 0 1 {name=l93 sig_type=std_logic lab=x2}
+N 220 -20 220 10 {lab=vss}
+N 220 10 220 40 {lab=vss}
+C {lab_pin.sym} 260 -20 0 1 {name=l94 sig_type=std_logic lab=pdi}
+T {matched to MPD3} 210 12 0 1 0.2 0.2 {layer=4}
 
 N 420 -520 420 -490 {lab=tail}
 N 420 -490 420 -460 {lab=tail}
