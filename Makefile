@@ -19,7 +19,7 @@ MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/spec/model/%/model_params.txt)
 
 .DELETE_ON_ERROR:
 .PRECIOUS: build/extracted/%.spice
-.PHONY: all netlists seq cells layout merged merge-compare cpu-tally layout-png plots test signoff crossings iq iq-corners flow clean seq-tb seq-reset model bursts sweeps
+.PHONY: all netlists seq cells layout merged merge-compare cpu-tally layout-png plots test signoff crossings iq iq-corners rewake-sweep flow clean seq-tb seq-reset model bursts sweeps
 
 all: netlists seq cells layout merged
 
@@ -79,6 +79,18 @@ iq-corners: all
 	@mkdir -p build
 	signoff sim signoff/reckon_servo_iq.toml iq_match iq_wake iq_pd --corner ss_cold,ff_hot -j 2 \
 	  --out build/iq_corners | tee build/iq_corners.log
+
+# The wake after other times in power-down than the rewake rows' (one clock, 0.5 us and 2 us),
+# at every corner, outside CI. signoff sim finds no value for those rows in this run and exits
+# with 1, so the figures are checked here; doc/records.md keeps what it prints.
+REWAKE_SWEEP := 200ns 0.2e-6 1us 1e-6 5us 5e-6
+
+rewake-sweep: all
+	@mkdir -p build
+	-REWAKE_SLEEPS="$(REWAKE_SWEEP)" signoff sim signoff/reckon_servo.toml rewake -j 5 \
+	  --out build/rewake_sweep > build/rewake_sweep.log
+	cat build/rewake_sweep.log
+	@test $$(grep -c 't_wake_5us_us=' build/rewake_sweep.log) -eq 5 || { echo "rewake-sweep: a corner gave no figures"; exit 1; }
 
 clean:
 	rm -rf build

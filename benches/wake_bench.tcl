@@ -25,6 +25,26 @@ namespace eval wake {
     variable sleeps {clock 62.5e-9 500ns 0.5e-6 2us 2.0e-6}
 }
 
+# The times in power-down of the rewake runs, as label and seconds: the bench's own, or
+# those that REWAKE_SLEEPS gives for a record run (make rewake-sweep)
+proc wake::sleeps {} {
+    global env
+    variable sleeps
+    if {![info exists env(REWAKE_SLEEPS)]} {
+        return $sleeps
+    }
+    set result $env(REWAKE_SLEEPS)
+    if {[llength $result] == 0 || [llength $result] % 2 != 0} {
+        error "REWAKE_SLEEPS must hold pairs of a label and a time: $result"
+    }
+    foreach {label t_sleep} $result {
+        if {![regexp {^[a-z0-9]+$} $label] || ![string is double -strict $t_sleep] || $t_sleep <= 0} {
+            error "REWAKE_SLEEPS: $label $t_sleep is not a label and a time in seconds"
+        }
+    }
+    return $result
+}
+
 proc wake::mode {name} {
     variable modes
     if {![dict exists $modes $name]} {
@@ -68,7 +88,8 @@ proc wake::figures {name vdd final transient columns} {
 }
 
 # The figures of the wake after a short power-down, from the operating point's figures, one
-# run's figures (tail3_vsd_min_mv, sum3_max_mv) and columns (time, vout, ready). The first
+# run's figures (tail3_vsd_min_mv, sum3_max_mv, c3_kept_pct, x3_end_mv) and columns (time,
+# vout, ready). The first
 # wake must leave the final value and come back to it before en falls, so that the run
 # starts the second wake from receive and the final value is this run's. The second wake is
 # timed from the second enable edge t_back, and ready must fall after t_off and rise again.
@@ -104,12 +125,14 @@ proc wake::rewake_figures {label vdd final transient columns t_back} {
     dict set result t_ready_${label}_us [expr {($t_ready - $t_back) * 1e6}]
     dict set result tail3_vsd_min_${label}_mv [measure::figure $transient tail3_vsd_min_mv]
     dict set result sum3_max_${label}_mv [measure::figure $transient sum3_max_mv]
+    dict set result c3_kept_${label}_pct [measure::figure $transient c3_kept_pct]
+    dict set result x3_end_${label}_mv [measure::figure $transient x3_end_mv]
     return $result
 }
 
 proc wake::rewake_read {folder vdd} {
-    variable sleeps
     variable t_off
+    set sleeps [sleeps]
     deck::check_log [file join $folder final.log]
     set final [measure::figures [file join $folder final.log]]
     set result [dict create final_mv [expr {[measure::figure $final vout_final] * 1e3}]]
@@ -169,7 +192,7 @@ proc wake::rewake_run {code final} {
     variable t_en
     variable t_off
     variable t_stop
-    variable sleeps
+    set sleeps [sleeps]
     set root $deck::root
     set here [pwd]
     set result [dict create final_mv [expr {[measure::figure $final vout_final] * 1e3}]]

@@ -1,6 +1,7 @@
 """Known-answer tests of benches/wake_bench.tcl's figures, read from a finished run's folder
 (final.log, wake.log, wake.dat), and of model/deck.tcl's flattening of includes."""
 
+import os
 import pathlib
 import subprocess
 
@@ -12,9 +13,10 @@ BENCH = ROOT / "benches" / "wake_bench.tcl"
 VDD = 1.8
 
 
-def read(folder, mode="wake", vdd=VDD):
+def read(folder, mode="wake", vdd=VDD, environment=None):
     result = subprocess.run(["tclsh", str(BENCH), "--read", str(folder), mode, str(vdd)],
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True, timeout=60,
+                            env={**os.environ, **(environment or {})})
     figures = {}
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
@@ -213,10 +215,10 @@ def rewake_wave(time, final, t_back, late_at):
 
 
 def write_rewake(folder, final=0.03, late={"clock": 1.5e-6, "500ns": 2.2e-6, "2us": 3.0e-6},
-                 ready_falls=True, waves=None):
+                 ready_falls=True, waves=None, sleeps=SLEEPS):
     folder.mkdir(exist_ok=True)
     (folder / "final.log").write_text(f"vout_final = {final}\n")
-    for index, (label, t_sleep) in enumerate(SLEEPS.items()):
+    for index, (label, t_sleep) in enumerate(sleeps.items()):
         t_back = T_OFF + t_sleep
         time = numpy.arange(0, t_back + 7.5e-6 + 1e-13, 1e-9)
         wave = waves[label] if waves and label in waves else \
@@ -233,7 +235,9 @@ def write_rewake(folder, final=0.03, late={"clock": 1.5e-6, "500ns": 2.2e-6, "2u
             for row in zip(time, wave(time, final), numpy.full_like(time, final), ready):
                 handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
         (run / "rewake.log").write_text(f"tail3_vsd_min_mv = {200.0 + index}\n"
-                                        f"sum3_max_mv = {700.0 + index}\n")
+                                        f"sum3_max_mv = {700.0 + index}\n"
+                                        f"c3_kept_pct = {60.0 - 20 * index}\n"
+                                        f"x3_end_mv = {1.0 + index}\n")
     return folder
 
 
@@ -249,6 +253,8 @@ def test_rewake_times_each_second_wake_from_its_own_edge(tmp_path):
     assert figures["t_ready_500ns_us"] == pytest.approx(3.6375, abs=1e-5)
     assert figures["tail3_vsd_min_500ns_mv"] == 201.0
     assert figures["sum3_max_2us_mv"] == 702.0
+    assert figures["c3_kept_clock_pct"] == 60.0 and figures["c3_kept_2us_pct"] == 20.0
+    assert figures["x3_end_500ns_mv"] == 2.0
     # the same bumps the other way round
     run = write_rewake(tmp_path / "swapped", late={"clock": 3.0e-6, "500ns": 2.2e-6, "2us": 1.5e-6})
     code, figures, err = read(run, "rewake")
@@ -289,6 +295,8 @@ def test_rewake_without_a_power_down_fails(tmp_path):
     lambda run: (run / "final.log").unlink(),
     lambda run: (run / "clock" / "rewake.dat").unlink(),
     lambda run: (run / "2us" / "rewake.log").write_text("tail3_vsd_min_mv = 200\n"),
+    lambda run: (run / "clock" / "rewake.log").write_text(
+        (run / "clock" / "rewake.log").read_text().replace("c3_kept_pct", "c3_kept")),
     lambda run: (run / "500ns" / "rewake.log").write_text(
         (run / "500ns" / "rewake.log").read_text() + "doAnalyses: TRAN:  Timestep too small\n"),
     lambda run: (run / "500ns" / "rewake.dat").write_text(
@@ -300,3 +308,16 @@ def test_rewake_missing_or_garbled_fails(tmp_path, damage):
     damage(run)
     code, figures, _ = read(run, "rewake")
     assert code != 0 and figures == {}
+
+
+def test_rewake_takes_its_times_from_rewake_sleeps(tmp_path):
+    # a record run's own times in power-down: 5 us with its bump 2.6 us after the second edge
+    run = write_rewake(tmp_path / "run", late={"5us": 2.6e-6}, sleeps={"5us": 5e-6})
+    code, figures, err = read(run, "rewake", environment={"REWAKE_SLEEPS": "5us 5e-6"})
+    assert code == 0, err
+    assert figures["t_wake_5us_us"] == pytest.approx(2.6333, abs=0.002)
+    assert "t_wake_500ns_us" not in figures
+    # without it the bench looks for its own three folders, which this run lacks
+    assert read(run, "rewake")[0] != 0
+    for garbled in ["5us", "5us 5e-6 1us", "5us -1e-6", "5 us 5e-6", "5us x"]:
+        assert read(run, "rewake", environment={"REWAKE_SLEEPS": garbled})[0] != 0

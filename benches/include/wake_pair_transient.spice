@@ -16,11 +16,11 @@ Ven en 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
 Vsig_i sig_i 0 30m
 Vsig_q sig_q 0 -30m
 
-* KLU in place of Sparse, and SPICE's own transient tolerance (trtol 7) in place of the 1 to
-* which ngspice cuts it beside XSPICE devices: the run took 8.5 min at tt without them
-* (doc/failures.md). KLU leaves t_wake as it was; trtol 7 moves it by +2.5 ns at tt and
-* -15 ns at ss_cold.
-.options klu xtrtol=7
+* KLU in place of Sparse, and a transient tolerance of trtol 6 in place of the 1 to which
+* ngspice cuts it beside XSPICE devices: the run took 8.5 min at tt without them
+* (doc/failures.md). KLU leaves t_wake as it was. SPICE's own 7 stopped at tt with a step
+* too small once each OTA's output gates had their power-down pull-downs.
+.options klu xtrtol=6
 
 .control
 save outip outin outqp outqn seq_ready vdd vss xdut.xi.xcore.xsv.tail xdut.xq.xcore.xsv.tail
