@@ -316,4 +316,9 @@ hand calculations, not simulations kept in the project.
        in CI, then the common mode with stage 1 redrawn, then the start-up path and the
        other leaves drawn.
      - The plan's order of work.
-
+   * - 33
+     - ss_cold, 30 dB: 0.5 us of power-down after receive left OTA3's output-device gates
+       charged, and the next wake starved OTA3 past 4 us.
+     - serious
+     - Every OTA's output-device gates pulled to vss in power-down.
+     - rewake rows, every corner.

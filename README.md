@@ -66,20 +66,18 @@ review of the plan and doc/failures.md the failures met while building it.
 
 ## Results
 
-The last whole sign-off of the channel, `signoff run signoff/reckon_servo.toml` inside `.ci/run`
-on a clean clone at commit 2324f31 (2026-12-21), ended SIGNOFF PASS: every row of the
-specification and every row of the project's own is met at every corner, and the three
-planted faults are caught. Stage 1 is simulated from its extracted layout (Magic, wiring
-capacitance, parallel fingers merged) in every bench, and rs_bias, rs_stage2 and rs_servo from
-their schematics, with junction areas and the estimated wire loads of spice/reckon_servo.spice,
-so signoff's table reports the analog rows as met on the schematic. The corners are tt,
-ss_cold and ff_hot of the specification, and two crossings of the ranges kept as corners:
-ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C), where both stages first missed their margin,
-and ff_hot_highrc (ff, 1.98 V, 85 C, high R and C), which holds the low end of the receive
-corner and of the bandwidth (doc/crossings.md). doc/datasheet.md gives every figure of the
-run at 0f4023d, before the merge, with its minimum, typical and maximum. The thinnest figures
-of the run at 2324f31 are below, and each reads as it did at 0f4023d to the digits given,
-but for the offset, whose samples are other draws (5.90 mV against 6.33 mV):
+The last whole sign-off of the channel, `signoff run signoff/reckon_servo.toml` at commit
+1cabc44 (2026-12-21), ended SIGNOFF PASS: every row of the specification and every row of the
+project's own is met at every corner, and the three planted faults are caught. Stage 1 is
+simulated from its extracted layout (Magic, wiring capacitance, parallel fingers merged) in
+every bench, and rs_bias, rs_stage2 and rs_servo from their schematics, with junction areas
+and the estimated wire loads of spice/reckon_servo.spice, so signoff's table reports the
+analog rows as met on the schematic. The corners are tt, ss_cold and ff_hot of the
+specification, and two crossings of the ranges kept as corners: ss_cold_lowrc (ss, 1.62 V,
+-40 C, low R and C), where both stages first missed their margin, and ff_hot_highrc (ff,
+1.98 V, 85 C, high R and C), which holds the low end of the receive corner and of the
+bandwidth (doc/crossings.md). doc/datasheet.md gives every figure of that run with its
+minimum, typical and maximum, and the thinnest are below:
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -87,14 +85,15 @@ but for the offset, whose samples are other draws (5.90 mV against 6.33 mV):
 | bandwidth | >= 2.5 MHz | 2.72 MHz | ff_hot_highrc |
 | hp_corner | 10 to 22 kHz | 10.47 and 21.09 kHz | ff_hot_highrc, ss_cold_lowrc |
 | wake | <= 4 us | 2.74 us | ff_hot_highrc |
-| offset | -20 to 20 mV | 5.90 mV | ff_hot |
+| wake_after_pd (own), after one clock, 0.5 us and 2 us of power-down | <= 4 us | 2.74 us | ff_hot_highrc, 2 us |
+| offset | -20 to 20 mV | 9.43 mV | ff_hot |
 | i_active | <= 1.5 mA (tt) | 1.002 mA | tt |
 | i_powerdown | <= 2 uA (85 C) | 0.278 uA | ff_hot_highrc |
-| pm_stage1 | >= 55 deg | 60.7 deg | ss_cold_lowrc |
+| pm_stage1 | >= 55 deg | 60.6 deg | ss_cold_lowrc |
 | pm_stage2 | >= 55 deg | 61.1 deg | ss_cold_lowrc |
-| pm_integrator | >= 45 deg | 62.2 deg | ss_cold_lowrc |
+| pm_integrator | >= 45 deg | 62.1 deg | ss_cold_lowrc |
 | function | -0.5 to 0.5 dB | -0.234 dB | ff_hot |
-| model_wake | -10 to 10 % | -3.20 % | ss_cold_lowrc |
+| model_wake | -10 to 10 % | -3.31 % | ss_cold_lowrc |
 | seq_bench | 0 failures | 0 of 39794 checks | Icarus |
 | seq_reset | 0 unknown outputs | 0 | Icarus |
 | flow_hold_fast | >= 0 ns | 0.140 ns | routed, ff_n40C_1v95 |
@@ -102,19 +101,28 @@ but for the offset, whose samples are other draws (5.90 mV against 6.33 mV):
 
 The wake is slower than before the resize for matching (1.16 to 1.88 us at four corners),
 because the larger mirror gates of rs_bias and stage 1 take longer to charge from the 10 uA
-reference. The pair's rows are in the section on the I/Q pair below.
+reference. The offset's 30 samples are other draws than in earlier runs (5.90 mV at
+2324f31), because every instance added to the netlist shifts the draws of those after it.
+The pair's rows are in the section on the I/Q pair below.
+
+A wake after a short power-down takes no longer than one after a long power-down, to within
+a nanosecond at ff_hot_highrc. In
+power-down each OTA pulls the gates of its output devices to vss, so they keep no charge from
+the receive run that came before. The bench rewake runs the channel in receive, takes en low
+for one clock, 0.5 us or 2 us and wakes it again (rows wake_after_pd_clock, _500ns and _2us),
+and reads 0.97 to 2.74 us over the corners. `make rewake-sweep` gave 1.58 to 2.74 us after
+0.2, 1 and 5 us of power-down (doc/records.md).
 
 The power-down figure is the whole macro with rs_seq beside it as the kit's standard cells at
 transistor level, clock running and en low, at 85 C. The kit's cell netlists leak far less in
 ngspice than the kit's Liberty says, so the datasheet also gives the Liberty's figure for the
 routed logic (1.49 uA at ff_100C_1v95), which still meets the row.
 
-rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS in the
-same run: zero DRC errors, an LVS match in netgen, the extraction, and stage1_gain on the
+rs_stage1's own configuration, `signoff run signoff/rs_stage1.toml`, ended SIGNOFF PASS at the
+same commit: zero DRC errors, an LVS match in netgen, the extraction, and stage1_gain on the
 extracted and merged cell at the three corners (-0.224 dB worst), with the planted layout
-fault caught. The pair's configuration ended SIGNOFF OPEN in the same run, its only failures
-the four matching rows at ss_cold_lowrc that signoff/pending lists (the section on the pair).
-The redrawn cell is 226 x 298 um.
+fault caught. The redrawn cell is 232 x 300 um. The pair's configuration is in the section on
+the pair.
 
 ![rs_stage1 layout](doc/img/rs_stage1_layout.png)
 
@@ -154,35 +162,42 @@ pair's benches feed vdd and vss through a package model that both channels share
 (benches/include/package.spice: a 2 mm bond wire to each pad, 200 pF of decoupling).
 
 The pair's configuration is signoff/reckon_servo_iq.toml, with rows of the project's own, and
-CI signs it off with the channel's. The figures below come from `make cpu-tally` on 2026-12-21
-at commit b032934 (`signoff sim signoff/reckon_servo_iq.toml BENCH`, every bench at the
-corners and samples of its rows), with stage 1 extracted and merged and the other leaves
+CI signs it off with the channel's. The figures below come from `signoff run
+signoff/reckon_servo_iq.toml` at commit 1cabc44 (2026-12-21), but for iq_wake, which comes
+from `signoff sim signoff/reckon_servo_iq.toml iq_wake` at commit 45ae2e6, once its transient
+tolerance had been changed (below). Stage 1 is extracted and merged and the other leaves come
 from their schematics. Each matching figure is the worst of mean plus and minus three sigma
 over 30 fixed-seed samples and over the codes (and frequencies) of its rows.
 
 | row | limit | tt | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|
-| iq_gain, I less Q gain at 200 kHz, codes 0 to 5 | ±0.1 dB | -0.069 | -0.103 at code 4, -0.101 at code 0, missed | -0.069 |
-| iq_phase, codes 0 and 5, 50 kHz and 200 kHz | ±1 deg | 0.15 | -0.56 | 0.18 |
-| iq_phase, codes 0 and 5, 1 MHz | ±1 deg | 0.70 | 0.63 | 0.86 |
-| iq_corner, (fc I less fc Q) / fc, codes 0 to 5 | ±2 % | -0.80 | -2.93 at code 0, -2.21 at code 1, missed | -0.81 |
-| iq_symmetry, I less Q gain without mismatch, codes 0 to 5 | ±0.02 dB | 3e-8 | 3e-8 | 6e-9 |
-| iq_wake, both outputs within 20 mV, 30 dB, +30 / -30 mV | <= 4 us | 2.11 | 1.78 | 2.73 |
+| iq_gain, I less Q gain at 200 kHz, codes 0 to 5 | ±0.1 dB | -0.064 | -0.098 at code 1 | -0.064 |
+| iq_phase, codes 0 and 5, 50 kHz and 200 kHz | ±1 deg | 0.15 | 0.49 | 0.19 |
+| iq_phase, codes 0 and 5, 1 MHz | ±1 deg | 0.71 | 0.60 | 0.89 |
+| iq_corner, (fc I less fc Q) / fc, codes 0 to 5 | ±2 % | -0.95 | 2.56 at code 0, missed | -0.90 |
+| iq_symmetry, I less Q gain without mismatch, codes 0 to 5 | ±0.02 dB | 2e-12 | 3e-12 | 1e-12 |
+| iq_wake, both outputs within 20 mV, 30 dB, +30 / -30 mV | <= 4 us | 2.12 | 1.74 | 2.74 |
 | iq_active, receive, 30 dB | <= 3.0 mA (tt) | 2.00 | | |
-| iq_powerdown, 85 C, with rs_seq as cells | <= 2 uA | 0.142 | 0.100 | 0.278 |
+| iq_powerdown, 85 C, with rs_seq as cells | <= 2 uA | 0.141 | 0.100 | 0.278 |
 
-iq_symmetry also holds at ss_cold and ff_hot (under 4e-8 dB). At ss_cold_lowrc iq_gain misses
-at codes 0 and 4 and iq_corner at codes 0 and 1, and the four rows stand in signoff/pending
-after the second attempt. The merged netlist has fewer instances to draw mismatch for, so
-its 30 samples are other draws than the unmerged one's, and the misses moved with them: the
-unmerged draws missed iq_gain at codes 0 and 1 (-0.120 and -0.109 dB), through one sample
-whose stage 1 common mode sat 104 mV apart in I and Q. The design review (row 26) puts the
-cause in the common-mode loops' spread over mismatch at the cold, slow corner, and the
-common-mode redesign takes it up. The phase at 2 MHz is printed and judged by no row.
-Crosstalk from I to Q through the package and the shared controls, in small signal with I
-alone driven at 30 dB, is -198.3 dBc with the nominal package and -186.2 dBc with its wires
-four times as long (iq_supply at tt in the tally run, the same as before the merge). Without
-mismatch the pair is symmetric, so this is the floor that its layout will raise.
+iq_symmetry also holds at ss_cold and ff_hot (under 3e-12 dB in the same run), and iq_wake
+reads 2.44 us at ss_cold and 1.86 us at ff_hot (the iq_wake run above). At ss_cold_lowrc
+iq_corner misses at code 0, +2.56 % at mean plus three sigma and -2.49 % at mean less three
+sigma, and the row stands in signoff/pending after the second attempt. The power-down
+pull-downs added six instances a channel, and each added instance shifts the mismatch draws
+of those after it, so these 30 samples are other draws than the earlier runs', and the misses
+moved with them: before, iq_gain missed at codes 0 and 4 (-0.101 and -0.103 dB) and
+iq_corner at codes 0 and 1 (-2.93 and -2.21 %), and with the unmerged stage 1 iq_gain missed
+at codes 0 and 1 through one sample whose stage 1 common mode sat 104 mV apart in I and Q. The
+design review (row 26) puts the cause in the common-mode loops' spread over mismatch at the
+cold, slow corner, and the common-mode redesign takes it up. The phase at 2 MHz is printed and
+judged by no row. Crosstalk from I to Q through the package and the shared controls, in small
+signal with I alone driven at 30 dB, is -198.6 dBc with the nominal package and -186.5 dBc
+with its wires four times as long (iq_supply at tt in the same run). Without mismatch the pair
+is symmetric, so this is the floor that its layout will raise.
+
+The pair's wake runs with a transient tolerance of trtol 6. With SPICE's own 7, the run at
+1cabc44 stopped at tt with a step too small, 2.6 us into receive, once the pull-downs were in.
 
 The planted fault (tests/faults/iq_gain_lines_crossed.patch, Q's g1_1 and g1_2 crossed)
 moves I less Q by about 6 dB at codes 1, 2 and 4, which iq_symmetry catches in one run a
@@ -194,8 +209,9 @@ rows leave out, and doc/records.md keeps what it printed, with the pair's earlie
 Each simulation is one thread. `make cpu-tally` measures what every part of `.ci/run` costs,
 each bench alone under GNU time with `signoff sim CONFIG BENCH -j 1`, so that it runs at the
 corners and samples that its rows name, four benches at a time. The table is its run on
-2026-12-21 at commit b032934 on this 8-core machine, which runs CI, with stage 1 merged. CPU
-is user plus system time in seconds.
+2026-12-21 at commit b032934 on this 8-core machine, which runs CI, with stage 1 merged, and
+rewake, which came later, measured the same way alone at commit 45ae2e6 (its five corners at
+a time). CPU is user plus system time in seconds.
 
 | bench | corners and samples | runs | CPU a run | CPU |
 |---|---|---|---|---|
@@ -206,6 +222,7 @@ is user plus system time in seconds.
 | offset | tt, ss_cold, ff_hot x 30 samples | 90 | 1.5 | 139 |
 | wake | 5 corners | 5 | 25.5 | 128 |
 | wake0 | 5 corners | 5 | 24.2 | 121 |
+| rewake | 5 corners, three times in power-down | 5 | 201.9 | 1010 |
 | loop_servo | 5 corners | 5 | 11.5 | 57 |
 | hd3 | 5 corners | 5 | 7.6 | 38 |
 | range | 5 corners | 5 | 7.6 | 38 |
@@ -228,13 +245,14 @@ is user plus system time in seconds.
 | four planted faults of the two models configurations, counted from their benches' lines (gain, hp, seq_tb, iq_symmetry) and 10 s of rebuilt netlists | | | | 100 |
 | make all, from clean | | | | 29 |
 | make test | | | | 45 |
-| sum | | | | 3283 |
+| sum | | | | 4293 |
 
-That is 54.7 CPU-minutes: 25.1 for the channel's benches, 25.8 for the pair's, and the
+That is 71.6 CPU-minutes: 41.9 for the channel's benches, 25.8 for the pair's, and the
 rest for the layout checks, the faults, the build and the tests. One run at one corner keeps
 to the project's budgets: the pair's circuit expands in 1.3 s (doc/records.md), a wake or wake0
 takes 24 to 26 s, func 33 s and iq_wake 88 s, an iq_match sample 8.9 s, and no AC bench more
-than 12 s a run. The pd benches (59 s and 137 s a run) simulate rs_seq as the kit's cells,
+than 12 s a run. A rewake run holds three transients of 14 to 16 us and their operating
+point, about 67 s each. The pd benches (59 s and 137 s a run) simulate rs_seq as the kit's cells,
 and the flow bench (149 s) routes rs_seq.
 
 `.ci/run` prints the CPU after each step with the shell's `times`. Its run on a clean clone at
@@ -251,6 +269,7 @@ all, as `time` printed them:
 | make test | 0.7 | 0.8 |
 | whole | 45.2 | 54.7 |
 
+These CI figures come before rewake, which adds about 17 CPU-minutes by the tally.
 signoff run takes less than its benches run one by one, so the tally is the upper figure to
 plan with. Run again at ef4fbc0, which changed only documents, with nothing else on the
 machine, `.ci/run` took 9 min 13 s and 46.9 CPU-minutes with the same verdicts. Before the
@@ -277,9 +296,10 @@ The datasheet's curves come from the last whole sign-off run in build/signoff:
     make plots
 
 The records that CI does not make, each kept in doc/records.md or doc/crossings.md:
-`make iq-corners` (the pair at ss_cold and ff_hot), `make merge-compare` (stage 1 merged
-against Magic's extraction), `make crossings`, `make model bursts sweeps`, and `make
-cpu-tally` (the run-time table below, which also needs GNU time).
+`make iq-corners` (the pair at ss_cold and ff_hot), `make rewake-sweep` (the wake after other
+times in power-down), `make merge-compare` (stage 1 merged against Magic's extraction), `make
+crossings`, `make model bursts sweeps`, and `make cpu-tally` (the run-time table below, which
+also needs GNU time).
 
 ## Sign-off
 

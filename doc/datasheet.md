@@ -84,8 +84,18 @@ A new gain code is taken once two successive synchronised samples agree. A code 
 the channel runs moves g1 and g2, raises acq, lowers ready and restarts the count, so every
 code gets its whole acquisition. Codes 6 and 7 are clamped to 5 before the comparison, so a
 change between 5, 6 and 7 restarts nothing. A falling en returns the macro to power-down at
-the next clock edge after it is synchronised, and the integrator's capacitors are reset, so
-every wake starts from the same state.
+the next clock edge after it is synchronised, and an en that stays low for a single clock
+gives a single clock of power-down.
+
+In power-down the gates of every amplifier's output devices are pulled to vss within a clock,
+and switches across the integrator's capacitors discharge them with a time constant of 0.14
+to 0.25 us over the corners. After 2 us of power-down the integrator keeps under 1 % of its
+charge, so the wake that follows starts where a long power-down leaves the channel. A
+shorter power-down leaves the integrator part of the offset that it had acquired, as a gain
+change does, and the acquisition after the wake removes the rest. For example, one clock of
+power-down leaves 60 to 70 % of the charge and 0.5 us leaves 3 to 13 %. The wake meets the
+same 4 us limit after one clock, 0.5 us or 2 us of power-down as after a long one (see
+Electrical characteristics).
 
 rst_n is asynchronous in both edges, so it must be released while en is low.
 
@@ -115,19 +125,20 @@ run it with rs_seq in Icarus:
 `make model` writes the parameter files of tt, ss_cold and ff_hot from block simulations of
 the leaves (stage 1 extracted), and the sign-off's model bench writes one at every corner
 and compares the model's wake with the transistors'. The model predicts the settling after
-the start-up. Through the start-up (0.65 to 0.86 us after pd falls) its output sits at the
-power-down level, where the transistors' outputs swing by up to 0.9 V, and the start-up time
-comes from a 30 dB run, so the model shows no wake transient at the low codes. The long
-records on the model (1 ms receive bursts and gain sweeps) are in the model's records
-document.
+the start-up. Through the start-up (0.97 to 1.22 us after pd falls over the five corners) its
+output sits at the power-down level, where the transistors' outputs swing by up to 0.9 V, and
+the start-up time comes from a 30 dB run, so the model shows no wake transient at the low
+codes. The model also resets its integrator at once when pd rises, where the transistors'
+reset takes 0.14 to 0.25 us (see Operation), so after a power-down shorter than about 2 us
+it starts its wake from the state of a long one. The long records on the model (1 ms receive
+bursts and gain sweeps) are in the model's records document.
 
 ## Electrical characteristics
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone at commit 0f4023d
-(2026-12-21), where `signoff run signoff/reckon_servo.toml` ended SIGNOFF PASS. Stage 1 is
-simulated from its extracted layout (Magic, wiring capacitance) and rs_bias, rs_stage2 and
-rs_servo from their schematics, with junction areas and the estimated wire loads between the
-leaves. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot
+Every figure below comes from the sign-off run `signoff run signoff/reckon_servo.toml` at
+commit 1cabc44 (2026-12-21), which ended SIGNOFF PASS. Stage 1 is simulated from its extracted
+layout (Magic, wiring capacitance) and rs_bias, rs_stage2 and rs_servo from their schematics,
+with junction areas and the estimated wire loads between the leaves. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot
 (ff, 1.98 V, 85 C, low R and C), ss_cold_lowrc (ss, 1.62 V, -40 C, low R and C) and
 ff_hot_highrc (ff, 1.98 V, 85 C, high R and C). Min and max are taken over the five corners
 and, where a row prints one value per code or mode, over those too. Typ is tt. The offset is
@@ -140,30 +151,34 @@ stage 1 extracted and the other leaves schematic.
 | gain error | 200 kHz, each code, less 6 dB x code | -0.205 | -0.058 to -0.022 | 0.018 | -0.5 to 0.5 | dB | transistors |
 | bandwidth | -3 dB, 30 dB | 2.72 | 3.82 | 5.67 | >= 2.5 | MHz | transistors |
 | receive high-pass corner | each code | 10.47 | 14.47 to 14.67 | 21.09 | 10 to 22 | kHz | transistors |
-| wake-up time | en to within 20 mV, 30 dB, 30 mV offset | 1.746 | 2.121 | 2.735 | <= 4 | us | transistors, rs_seq co-simulated |
-| wake-up time | as above, 0 dB | 1.173 | 1.294 | 1.605 | <= 4 | us | transistors, rs_seq co-simulated |
-| recovery from outputs at vdd | 0 dB, both stages forced high, released | 0.186 | 0.480 | 1.152 | <= 4 | us | transistors |
-| receive output offset | 30 dB, 30 mV input offset | -5.75 | -5.75 to 5.78 | 6.33 | -20 to 20 | mV | transistors, mismatch |
+| wake-up time | en to within 20 mV, 30 dB, 30 mV offset | 1.747 | 2.121 | 2.735 | <= 4 | us | transistors, rs_seq co-simulated |
+| wake-up time | as above, 0 dB | 1.170 | 1.294 | 1.606 | <= 4 | us | transistors, rs_seq co-simulated |
+| wake-up time after a short power-down | as at 30 dB, en low for one clock, 0.5 us or 2 us after running in receive | 0.968 | 1.806 to 2.066 | 2.736 | <= 4 | us | transistors, rs_seq co-simulated |
+| recovery from outputs at vdd | 0 dB, both stages forced high, released | 0.186 | 0.470 | 1.163 | <= 4 | us | transistors |
+| receive output offset | 30 dB, 30 mV input offset | -7.99 | -7.99 to 8.99 | 9.43 | -20 to 20 | mV | transistors, mismatch |
 | input offset range | 30 dB, output within 20 mV | +-94.9 | +-99.6 | +-107.8 | at least +-30 | mV | transistors |
 | gain with a tone after wake-up | 500 kHz from ready, 30 dB | -0.234 | -0.092 | -0.018 | -0.5 to 0.5 | dB | transistors, rs_seq co-simulated |
 | active current | receive, 30 dB, reference excluded | | 1.002 | | <= 1.5 (tt) | mA | transistors |
 | power-down current | 85 C, vdd, input pins and rs_seq | 0.100 | 0.138 | 0.278 | <= 2 | uA | transistors, rs_seq as kit cells |
-| phase margin, stage 1 | differential, 0 dB | 60.7 | 67.6 | 74.4 | >= 55 | deg | transistors |
-| phase margin, stage 1 CMFB | | 83.9 | 100.5 | 102.6 | >= 45 | deg | transistors |
+| phase margin, stage 1 | differential, 0 dB | 60.6 | 67.5 | 74.4 | >= 55 | deg | transistors |
+| phase margin, stage 1 CMFB | | 85.7 | 100.4 | 102.5 | >= 45 | deg | transistors |
 | phase margin, stage 2 | differential, 0 dB | 61.1 | 66.7 | 71.2 | >= 55 | deg | transistors |
 | phase margin, stage 2 CMFB | | 83.3 | 87.4 | 90.1 | >= 45 | deg | transistors |
 | phase margin, servo loop | acquisition, 0 and 30 dB | 74.5 | 77.6 to 83.0 | 83.9 | >= 45 | deg | transistors |
 | phase margin, servo loop | receive, 0 and 30 dB | 89.5 | 89.5 to 89.9 | 89.9 | >= 45 | deg | transistors |
-| phase margin, integrator | differential, acquisition R | 62.2 | 69.0 to 73.9 | 78.1 | >= 45 | deg | transistors |
+| phase margin, integrator | differential, acquisition R | 62.1 | 69.0 to 73.9 | 78.1 | >= 45 | deg | transistors |
 | phase margin, integrator CMFB | | 89.6 | 91.0 to 100.9 | 105.3 | >= 45 | deg | transistors |
 | input noise | 1 MHz, 30 dB, estimated from .noise | 15.3 | 19.6 | 24.2 | <= 25 (stretch) | nV/rtHz | transistors |
 | HD3 | 0.8 Vpp differential output, 30 dB | -97.5 | -93.4 | -81.2 | <= -50 (stretch) | dBc | transistors |
-| model against transistors | wake-up time at 30 dB | -3.20 | -0.28 | -0.06 | -10 to 10 | % | model against transistors |
+| model against transistors | wake-up time at 30 dB | -3.31 | -0.24 | -0.24 | -10 to 10 | % | model against transistors |
 
 The noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in a transient. The wake-up at 0 dB and the recovery with the outputs at
-vdd are the project's own rows, and so is the input offset range, which is at least the
-30 mV that every bench applies.
+devices are silent in a transient. The wake-up at 0 dB, the wake-up after a short
+power-down and the recovery with the outputs at vdd are the project's own rows, and so is the
+input offset range, which is at least the 30 mV that every bench applies. The wake after a
+short power-down is the rewake bench, which runs the channel in receive, takes en low at 6 us
+and wakes it again. Outside CI, `make rewake-sweep` gave 1.58 to 2.74 us over the corners
+after 0.2 us, 1 us and 5 us of power-down (doc/records.md).
 
 The sequencer's own figures come from the same run, and are unchanged since the sign-off run of
 1af2161.
@@ -212,10 +227,10 @@ transistor level from the kit's cell netlists of its Yosys netlist.
 
 | share | tt | ss_cold | ff_hot | ss_cold_lowrc |
 |---|---|---|---|---|
-| macro, from vdd | 0.33 nA | 1.18 nA | 0.51 nA | 0.26 nA |
-| macro, from the input pins | 1.22 nA | 1.47 nA | 1.72 nA | 0.93 nA |
-| rs_seq | 136.5 nA | 102.2 nA | 275.6 nA | 97.4 nA |
-| whole (i_pd_ua) | 138.1 nA | 104.9 nA | 277.8 nA | 98.6 nA |
+| macro, from vdd | 0.32 nA | 0.26 nA | 0.50 nA | 0.26 nA |
+| macro, from the input pins | 1.23 nA | 0.94 nA | 1.73 nA | 0.94 nA |
+| rs_seq | 136.5 nA | 99.1 nA | 275.4 nA | 99.0 nA |
+| whole (i_pd_ua) | 138.0 nA | 100.3 nA | 277.6 nA | 100.2 nA |
 
 Between clock edges rs_seq draws only 1.2 to 13.5 nA in that bench, so nearly all of its share
 is the clock gate's clock pin. The kit's cell netlists carry no junction areas, and their
@@ -228,19 +243,19 @@ ff_100C_1v95, 1.95 V and 16 MHz gives these figures for the same logic:
 | Yosys, as the pd bench simulates it | 103 | 0.760 uA | 0.412 uA (50.3 fJ a cycle at 0.6 ns edges) | 1.172 uA |
 | routed by the flow, with 20 port buffers and the clock tree | 147 | 1.078 uA | 0.412 uA | 1.491 uA |
 
-With the routed block's Liberty figure and the macro's 3 nA, power-down takes at most about
-1.5 uA at 85 C, inside the 2 uA limit. At ss_cold the pd run's operating point did not
-converge and ngspice started from its transient fallback; the figure is averaged over two
-whole clock periods after the reset has been released, so it does not depend on that start.
+With the routed block's Liberty figure and the macro's 2.2 nA, power-down takes at most about
+1.5 uA at 85 C, inside the 2 uA limit. Each figure is averaged over two whole clock periods
+after the reset has been released, so it does not depend on how the run reached its
+operating point.
 
 ## Layout
 
 Stage 1 with its resistor arrays is drawn in Magic by one script (layout/rs_stage1.tcl) from
-the kit's device generators. It is 226 x 298 um (`make layout` at commit 0f4023d), DRC-clean,
+the kit's device generators. It is 232 x 300 um (`make layout` at commit 1cabc44), DRC-clean,
 LVS-matched in netgen and extracted for every bench. Its own sign-off
-(`signoff run signoff/rs_stage1.toml` in the `.ci/run` of 0f4023d, 2026-12-21) ended SIGNOFF
-PASS, with the extracted stage's gain within 0.23 dB at each code (worst -0.224 dB at 18 dB,
-ff_hot) and the planted Rin1 fault caught by LVS.
+(`signoff run signoff/rs_stage1.toml` at 1cabc44, 2026-12-21) ended SIGNOFF PASS, with the
+extracted stage's gain within 0.23 dB at each code (worst -0.224 dB at 18 dB, ff_hot) and the
+planted Rin1 fault caught by LVS.
 
 The input pair is an ABBA/BAAB common-centroid quad with dummies in one n-well. Rin1 and Rf1
 are sized for I/Q gain matching and share one row of 2.85 um poly bars near 42 um long, each
@@ -261,9 +276,10 @@ kit's mismatch model (heads counted), not simulations.
 The tail's mirror is at L = 2 um (diode 32 um, tail 430.2 um, so the current is 133 uA at tt
 as before). At L = 3.5 um it matched better, but its gates took the 10 uA from rs_bias about a
 microsecond to charge in every wake. The spread of the tail current from rs_bias's reference
-copy to the tail's gate is 0.9 % (one sigma, tail probes of iq_match at tt, 30 samples,
-2026-12-21). The tail is drawn in two halves of 23.9 um fingers on either side of the
-common-mode strip's channel, with the diode beside the upper half.
+copy to the tail's gate is 1.0 % (one sigma, tail probes of iq_match at tt, 30 samples of
+the pair, sign-off run at 1cabc44). The tail is drawn in two halves of 23.9 um fingers on either side of the
+common-mode strip's channel, with the diode beside the upper half. The two power-down
+pull-downs of the output devices' gates sit beside the first-stage loads, on the same nets.
 
 ![rs_stage1 layout](img/rs_stage1_layout.png)
 
@@ -282,7 +298,7 @@ schematics, and rs_seq is placed and routed by the flow as a block of its own.
   wake. Each OTA's output common mode swings from rail to rail while its bias comes up, the
   integrator follows stage 2 with both its outputs near ground, and its capacitors keep a
   common-mode charge that holds OTA3's tail near zero Vsd (the wake bench prints a least tail
-  Vsd of 22 mV at ss_cold, 457 mV at tt). The wake at ss_cold still settles in 2.44 us,
+  Vsd of 22 mV at ss_cold, 456 mV at tt). The wake at ss_cold still settles in 2.44 us,
   1.56 us inside the limit.
 - A signal present at the end of acquisition is frozen into the integrator (see Operation).
 - The I/Q pair (reckon_servo_iq) and its matching figures are not yet in this datasheet. The

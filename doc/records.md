@@ -378,3 +378,55 @@ iq_powerdown 0.102 and 0.276 uA at 85 C. At ss_cold the servo tail's Vsd falls t
 during the wake (tail3_vsd_min_mv), the starved tail of the design review's row 18, which no
 row judges.
 
+
+## The wake after a short power-down
+
+The rewake bench at the five corners (`signoff sim signoff/reckon_servo.toml rewake`,
+2026-12-21), before the power-down pull-downs of the output devices' gates (commit fd83afa)
+and with them (1cabc44), in us from the second enable edge. A run follows the output for
+7.5 us after that edge, so 7.5 means that it never came within 20 mV.
+
+| corner | one clock, before / after | 0.5 us, before / after | 2 us, before / after | wake from a long power-down |
+|---|---|---|---|---|
+| tt | 1.82 / 1.81 | 1.99 / 2.05 | 2.04 / 2.07 | 2.12 |
+| ss_cold | 7.5 / 1.87 | 7.5 / 2.30 | 7.5 / 2.33 | 2.44 |
+| ff_hot | 1.72 / 1.69 | 1.80 / 1.84 | 1.82 / 1.86 | 1.87 |
+| ss_cold_lowrc | 2.73 / 0.97 | 2.67 / 1.59 | 2.28 / 1.64 | 1.75 |
+| ff_hot_highrc | 2.52 / 2.40 | 2.67 / 2.72 | 2.71 / 2.74 | 2.74 |
+
+Before the change OTA3's tail kept 0.3 to 0.7 mV of Vsd at its lowest after the second edge
+at ss_cold and ss_cold_lowrc, and its summing node rose to 1.12 to 1.17 V; with it the least
+tail Vsd is 108 to 117 mV at ss_cold and 92 to 119 mV at ss_cold_lowrc, and the summing node
+peaks at 0.67 to 0.83 V. At ss_cold with 0.5 us of power-down, a deck of the bench with the
+integrator's reset switches at W/L 4/0.15 in place of 0.42/1 and no pull-downs left the
+capacitors within 0.6 mV as the power-down ended and still never settled (-176 mV 6 us after
+the edge).
+
+With the pull-downs, the bench also prints what each power-down left as it ended (signoff sim
+at commit 45ae2e6): OTA3's higher output gate at 3.6 to 6.5 mV after one
+clock and under 0.21 mV after 0.5 us, and the integrator's differential charge as a share of
+what it held when en fell:
+
+| corner | one clock | 0.5 us | 2 us |
+|---|---|---|---|
+| tt | 65.3 % | 6.4 % | -0.5 % |
+| ss_cold | 69.9 % | 13.1 % | -0.4 % |
+| ff_hot | 59.7 % | 2.9 % | -0.4 % |
+| ss_cold_lowrc | 65.2 % | 8.9 % | -0.8 % |
+| ff_hot_highrc | 66.3 % | 5.7 % | -0.3 % |
+
+`make rewake-sweep` (2026-12-21, the circuit of 1cabc44) woke the channel after other times in
+power-down:
+
+| corner | 0.2 us | 1 us | 5 us |
+|---|---|---|---|
+| tt | 2.07 | 2.06 | 2.06 |
+| ss_cold | 2.30 | 2.31 | 2.33 |
+| ff_hot | 1.88 | 1.86 | 1.86 |
+| ss_cold_lowrc | 1.58 | 1.62 | 1.64 |
+| ff_hot_highrc | 2.72 | 2.73 | 2.74 |
+
+Before the change, at ss_cold, decks of the bench read 7.5 (never) after 0.2 us and 3.03 us
+after 5 us. The model bench's start-up time, from a power-down-to-active run that starts at the
+power-down operating point, moved by under 2 ns (1.0246 against 1.0233 us at tt, 1.0773
+against 1.0757 us at ss_cold).
