@@ -255,25 +255,29 @@ than 12 s a run. A rewake run holds three transients of 14 to 16 us and their op
 point, about 67 s each. The pd benches (59 s and 137 s a run) simulate rs_seq as the kit's cells,
 and the flow bench (149 s) routes rs_seq.
 
-`.ci/run` prints the CPU after each step with the shell's `times`. Its run on a clean clone at
-2324f31 (empty HOME, a read-only copy of shared/ beside it, one other single-thread
-simulation on the machine for most of it) took 9 min 24 s on 8 cores and 45.2 CPU-minutes in
-all, as `time` printed them:
+`.ci/run` prints the CPU after each step with the shell's `times`. Two of its runs on a clean
+clone (empty HOME, a read-only copy of shared/ beside it), in CPU-minutes as `time` printed
+them:
 
-| step of .ci/run | CPU-minutes | the tally's figure |
-|---|---|---|
-| install and build | 0.5 | 0.5 |
-| signoff/reckon_servo.toml | 20.6 | 25.9 with its three faults |
-| signoff/reckon_servo_iq.toml | 22.5 | 26.4 with its fault |
-| signoff/rs_stage1.toml | 0.9 | 1.0 |
-| make test | 0.7 | 0.8 |
-| whole | 45.2 | 54.7 |
+| step of .ci/run | 2324f31 | 3623bd8, with rewake | the tally's figure |
+|---|---|---|---|
+| install and build | 0.5 | 0.8 | 0.5 |
+| signoff/reckon_servo.toml | 20.6 | 65.7 | 42.7 with its three faults |
+| signoff/reckon_servo_iq.toml | 22.5 | 45.2 | 26.4 with its fault |
+| signoff/rs_stage1.toml | 0.9 | 1.4 | 1.0 |
+| make test | 0.7 | 1.3 | 0.8 |
+| whole | 45.2 | 114.5 | 71.6 |
+| wall time on 8 cores | 9 min 24 s | 19 min 46 s | |
 
-These CI figures come before rewake, which adds about 17 CPU-minutes by the tally.
-signoff run takes less than its benches run one by one, so the tally is the upper figure to
-plan with. Run again at ef4fbc0, which changed only documents, with nothing else on the
-machine, `.ci/run` took 9 min 13 s and 46.9 CPU-minutes with the same verdicts. Before the
-merge, `.ci/run` at bd8044e took 176.9 CPU-minutes for the channel alone, and an iq_match
+The run at 2324f31 had one other single-thread simulation beside it for most of its time,
+and the run at 3623bd8 a build and two single-thread simulations for part of it. On the day
+of the second run the machine was slower than when the tally was made. wake0 at its five
+corners, measured as the tally measures it with nothing else running, took 224 CPU-seconds
+at 3623bd8 and 220 at fd83afa, before the power-down pull-downs, against the tally's 121. So
+the pull-downs cost no CPU that these runs resolve, and the rise beyond rewake's share is
+the machine's. The whole still keeps under the 150 CPU-minutes that CI allows. Run at ef4fbc0, which changed only documents, with nothing else on the machine,
+`.ci/run` took 9 min 13 s and 46.9 CPU-minutes with the same verdicts as at 2324f31. Before
+the merge, `.ci/run` at bd8044e took 176.9 CPU-minutes for the channel alone, and an iq_match
 sample about 87 s.
 
 ## Running it
