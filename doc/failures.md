@@ -553,22 +553,24 @@ plain decks with `.option klu noopiter`.
 Every wake bench started from the power-down operating point, the state that an unbounded
 sleep leaves. The rewake bench wakes the channel again after it has run in receive, and
 before the change it found the output at ss_cold never within 20 mV in the 7.5 us that each
-run follows, after one clock, 0.5 us or 2 us of power-down (-173 mV 6 us after the second
-enable edge with 0.5 us; signoff sim, 2026-12-21). The other four corners woke in 1.72 to
-2.73 us. In power-down each OTA held its first-stage loads off, but the gates of its output
-devices (x1, x2) floated and discharged only through the CMFB sense resistors, over
-microseconds. After 0.5 us of power-down OTA3's still held 0.26 and 0.43 V, stage 2's 0.44 and
-0.41 V and stage 1's 0.53 and 0.56 V, where a long power-down leaves all of them at 0 V. On the
-wake OTA3's output devices held srvp and srvn near 10 mV for one to two microseconds, and when
-its output common mode came back the 10 pF capacitors carried the step into the summing
-nodes, which rose to 1.02 and 1.17 V. That is above what OTA3's PMOS pair can take at 1.62 V and
--40 C, so its tail lost all its Vsd, and the 2.1 Mohm receive resistors bleed such a charge
-with a time constant near 20 us. Reset switches across the integrating capacitors of W/L
-4/0.15 in place of 0.42/1 left the capacitors within 0.6 mV as the power-down ended and failed in
-the same way (a deck of the bench, 0.5 us, ss_cold). Each OTA now pulls x1 and x2 to vss in
-power-down through an NMOS of W/L 1/0.5, which empties them within a clock. rewake then
-reads 0.97 to 2.74 us over the five corners and 1.87 to 2.33 us at ss_cold, where OTA3's
-least tail Vsd after the second edge is 108 mV.
+run follows, after one clock, 0.5 us or 2 us of power-down (signoff sim, 2026-12-21). The
+other four corners woke in 1.72 to 2.73 us. A deck of the bench that saves more nodes, at
+ss_cold with 0.5 us, shows the rest. The output was -173 mV from its final value 6 us after
+the second enable edge. In power-down each OTA held its first-stage loads off, but the gates
+of its output devices (x1, x2) floated and discharged only through the CMFB sense resistors,
+over microseconds. After 0.5 us of power-down OTA3's still held 0.26 and 0.43 V, stage 2's
+0.44 and 0.41 V and stage 1's 0.53 and 0.56 V, where a long power-down leaves all of them at
+0 V. On the wake OTA3's output devices held srvp and srvn near 10 mV for one to two
+microseconds, and when its output common mode came back the 10 pF capacitors carried the
+step into the summing nodes, which rose to 1.02 and 1.17 V. That is above what OTA3's PMOS
+pair can take at 1.62 V and -40 C, so its tail lost all its Vsd, and with the 2.1 Mohm
+receive resistors such a charge bleeds away with R C = 21 us. Reset switches across the
+integrating capacitors of W/L 4/0.15 in place of 0.42/1 left the capacitors within 0.6 mV as
+the power-down ended and failed in the same way (a deck of the bench, 0.5 us, ss_cold). Each
+OTA now pulls x1 and x2 to vss in power-down through an NMOS of W/L 1/0.5, which empties them
+within a clock. rewake then reads 0.97 to 2.74 us over the five corners and 1.87 to 2.33 us
+at ss_cold, where OTA3's least tail Vsd after the second edge is 108 mV (signoff sim,
+2026-12-21).
 
 ## The pair's wake stopped with a step too small
 
