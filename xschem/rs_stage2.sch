@@ -818,7 +818,7 @@ C {lab_pin.sym} -220 -66 0 0 {name=l91 sig_type=std_logic lab=x1}
 N -220 -20 -220 10 {lab=vss}
 N -220 10 -220 40 {lab=vss}
 C {lab_pin.sym} -260 -20 0 0 {name=l92 sig_type=std_logic lab=pdi}
-T {pd: x1 to vss, as a long pd leaves it} -210 12 0 0 0.2 0.2 {layer=4}
+T {pd: x1 to vss in a clock, L 0.5} -210 12 0 0 0.2 0.2 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -20 0 1 {name=MPD4
 L=0.5
 W=1

@@ -95,7 +95,10 @@ shorter power-down leaves the integrator part of the offset that it had acquired
 change does, and the acquisition after the wake removes the rest. For example, one clock of
 power-down leaves 60 to 70 % of the charge and 0.5 us leaves 3 to 13 %. The wake meets the
 same 4 us limit after one clock, 0.5 us or 2 us of power-down as after a long one (see
-Electrical characteristics).
+Electrical characteristics). These figures come from the rewake bench at commit 45ae2e6
+(`signoff sim`, five corners), which prints OTA3's output gates as each power-down ends
+(under 7 mV after one clock) and the share of the integrator's charge left then. The time
+constant follows from the share left after 0.5 us.
 
 rst_n is asynchronous in both edges, so it must be released while en is low.
 
@@ -125,7 +128,8 @@ run it with rs_seq in Icarus:
 `make model` writes the parameter files of tt, ss_cold and ff_hot from block simulations of
 the leaves (stage 1 extracted), and the sign-off's model bench writes one at every corner
 and compares the model's wake with the transistors'. The model predicts the settling after
-the start-up. Through the start-up (0.97 to 1.22 us after pd falls over the five corners) its
+the start-up. Through the start-up (0.97 to 1.22 us after pd falls over the five corners, the
+model bench in the sign-off run at 1cabc44) its
 output sits at the power-down level, where the transistors' outputs swing by up to 0.9 V, and
 the start-up time comes from a 30 dB run, so the model shows no wake transient at the low
 codes. The model also resets its integrator at once when pd rises, where the transistors'

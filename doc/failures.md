@@ -581,4 +581,4 @@ integration passed at tt but stopped at ss_cold 21 ns into the run, as rst_n ros
 step limit stopped at ss_cold; rshunt of 1e12 ohm passed both, but moved the wake at ss_cold
 by 84 ns, because it pulls down nodes that float in power-down. A transient tolerance of
 trtol 6 in place of SPICE's own 7 passed both, with the wake within 7 ns of Gear's at tt, and
-passes at all five corners (iq_wake, 1.74 to 2.74 us).
+passes at all five corners (iq_wake, 1.74 to 2.74 us, signoff sim at 45ae2e6).
